@@ -1,0 +1,175 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings of the plan review and what covers them
+.. ---------------------------------------------------------------------------
+
+=====================
+Shavix design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+one on ordinary operation (R), one on the budgets (B) and one on limits,
+errors and mode changes (L). A second review of the plan added the cases S1
+and S2. Each finding is listed below with its severity, the change made and
+the test or run that covers it. Where the covering bench is not built yet, the
+row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - In the hold phase the virtual grounds, the CMFB control node and the
+       summer top plates see only capacitors and gates, so the operating
+       point of the OTA benches is set by leakage and the output common mode
+       rails.
+     - serious
+     - Bench-only DC paths by hierarchical net names (1 TOhm across each
+       integrating capacitor, the refresh bank replaced by its averaged
+       resistance carrying the refresh voltage). Gain and margins are read
+       well above the corners of those paths.
+     - ``ota1`` and ``ota2`` benches print the .op and the clocked-transient
+       output common modes and fail when they differ by more than 5 mV.
+   * - R2
+     - In the noise bench the input reaches the virtual ground only through
+       switch overlap, so the input-referred figure is divided by a gain near
+       zero.
+     - serious
+     - A static state with Cs1 between the input and the virtual ground and
+       the DAC switches open. The x to v1 gain is checked before noise is
+       integrated, and the figure is labelled a static-configuration
+       estimate.
+     - ``noise`` bench prints the gain and fails beyond 5 % from Cs1/Ci1.
+   * - R3
+     - The budgets left out the input pair's gate capacitance Cp, which
+       raises the noise gain and lowers the feedback factor.
+     - serious
+     - Cs1 = 3 pF, Ci1 = 6 pF, Cp carried in every budget, gm1 near 4 mS.
+       Chopping of OTA1 is the remedy if the noise row stays out of reach.
+     - ``ota1`` and ``noise`` benches print Cp; row ``noise_integ1``.
+   * - R4
+     - DAC gating from the SR latch drives Cs1 on the previous decision when
+       the comparator is late.
+     - minor
+     - dp and dn come from the regenerated StrongARM outputs gated by p2.
+       The SR latch holds dout only.
+     - ``comparator`` bench, 100 uV input at ss, 3.0 V, 85 C.
+   * - R5
+     - The loop equation mixed single-ended and differential quantities, so a
+       model coded from it reads the 0.6 V test as full scale.
+     - minor
+     - Equations in differential volts with y vfs as the DAC term.
+     - Model unit test at half-scale DC (not built yet, pending).
+   * - R6
+     - The listening-mode margin was argued from the band alone, but in-band
+       kT/C scales with 1/OSR.
+     - minor
+     - Listening-mode column in the noise budget.
+     - Row ``sndr_listen`` (model, not built yet, pending).
+   * - R7
+     - The CPU budget counted 150 devices where the blocks need about 280.
+     - minor
+     - Budget restated at 280 devices and 6 CPU minutes a mode of the dc
+       bench.
+     - CPU time of every bench in the README.
+   * - B1
+     - As R3, shown with the noise row: at gm = 2 mS and Cp = 2.5 pF the row
+       reads 22.7 nV/rtHz.
+     - serious
+     - As R3.
+     - Row ``noise_integ1``.
+   * - B2
+     - The power table showed OTA1 margin that did not exist for the slew
+       rate.
+     - serious
+     - Slew need derived from the 0.45 V step in 10 ns (45 V/us), OTA1
+       budgeted at 3.0 mW.
+     - ``ota1`` bench prints the slew rate; rows ``power_audio`` and
+       ``power_listen``.
+   * - B3
+     - The DAC term y vfs/2 is half the differential DAC level, so the
+       model's half-scale mean would read 1.0.
+     - serious
+     - As R5.
+     - As R5.
+   * - B4
+     - The CPU budget left out reruns and the clock generator.
+     - serious
+     - Start-up stops at clock 64, every transient sets its maximum step,
+       faults aim at short benches.
+     - CI wall time and bench CPU times in the README.
+   * - B5
+     - As R6.
+     - minor
+     - As R6.
+     - As R6.
+   * - B6
+     - kT/C at nominal capacitance; the stretch row needs Cs1 near 3.5 pF.
+     - minor
+     - Budget at the bcs capacitance with the OTA factor 1.7.
+     - Model SNDR with each contribution (not built yet, pending).
+   * - L1
+     - A late decision at ss, 3.0 V, 85 C lets the DAC switch on the old bit,
+       the summer reset erase the input mid-decision and dp and dn overlap.
+     - serious
+     - Summer reset on the delayed p2d, break-before-make DAC, default bit to
+       the DAC and dout when no decision has arrived at p2d.
+     - ``comparator`` bench at ss, 3.0 V, 85 C with 1 mV and 100 uV inputs.
+   * - L2
+     - As R3.
+     - serious
+     - As R3.
+     - As R3.
+   * - L3
+     - With the switches frozen the CMFB control node has no DC path, so a
+       small current mismatch puts the outputs at a rail.
+     - serious
+     - As R1, and each bench checks its own operating point.
+     - ``ota1`` and ``ota2`` fail when an OTA device leaves saturation or the
+       common modes differ.
+   * - L4
+     - As R5.
+     - minor
+     - As R5.
+     - As R5.
+   * - L5
+     - As B6.
+     - minor
+     - As B6.
+     - As B6.
+   * - L6
+     - The timing limits were placed at the wrong process ends.
+     - minor
+     - Gap and lead at ff, 3.6 V, -20 C; dead time and decision at ss,
+       3.0 V, 85 C.
+     - ``clkgen`` and ``comparator`` rows at both crossings.
+   * - L7
+     - A fixed 3.3 V clock leaves PMOS switches partly on at 3.6 V.
+     - minor
+     - Every bench clocks from 0 to vdd.
+     - Bench decks.
+   * - L8
+     - As R7 and B4.
+     - minor
+     - As B4.
+     - As B4.
+   * - S1
+     - A signed error passes any mean that is too low: a -60 mV offset gives
+       a mean of 0.45 and an error of -0.05 under a maximum of 0.02.
+     - serious
+     - dc.error is the magnitude of the mean minus 0.5, and the agreement
+       figure the magnitude of the difference of the means.
+     - ``tests/dcmean.test``, cases ``low`` and ``high``.
+   * - S2
+     - The 1 TOhm bench resistors would add 18.5 nV/rtHz to the noise row at
+       the fast corner.
+     - serious
+     - Bench-only resistors are noiseless (noisy=0).
+     - ``noise`` bench prints their contribution, which must be zero.

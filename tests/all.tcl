@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------------
+# all.tcl    runs every measurement test and prints the count
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+set failed 0
+set passed 0
+
+# Count at the end of each test file
+# runAllTests calls the hook once more for its own totals, which is skipped.
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    if {[file extension [info script]] ne ".test"} {
+        return
+    }
+    set ::passed [expr {$::passed + $numTests(Passed)}]
+    set ::failed [expr {$::failed + $numTests(Failed)}]
+}
+runAllTests
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

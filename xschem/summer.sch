@@ -1,0 +1,187 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 30 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -400 60 0 0 {name=p_xp lab=xp}
+C {ipin.sym} -400 90 0 0 {name=p_xn lab=xn}
+C {ipin.sym} -400 120 0 0 {name=p_v1p lab=v1p}
+C {ipin.sym} -400 150 0 0 {name=p_v1n lab=v1n}
+C {ipin.sym} -400 180 0 0 {name=p_v2p lab=v2p}
+C {ipin.sym} -400 210 0 0 {name=p_v2n lab=v2n}
+C {iopin.sym} -400 240 0 0 {name=p_vcm lab=vcm}
+C {iopin.sym} -400 270 0 0 {name=p_sump lab=sump}
+C {iopin.sym} -400 300 0 0 {name=p_sumn lab=sumn}
+C {ipin.sym} -400 330 0 0 {name=p_p1 lab=p1}
+C {ipin.sym} -400 360 0 0 {name=p_p1b lab=p1b}
+C {ipin.sym} -400 390 0 0 {name=p_p2d lab=p2d}
+C {ipin.sym} -400 420 0 0 {name=p_p2db lab=p2db}
+T {summer.sch capacitive feedforward summer, weights 1 : 4 : 4} -400 -120 0 0 0.5 0.5 {}
+T {Bottom plates follow x, v1 and v2 in p1 and are shorted in pairs on p2d.} -400 510 0 0 0.25 0.25 {}
+T {The pair short keeps the reset at the input common mode without loading vcm.} -400 535 0 0 0.25 0.25 {}
+T {Top plates float in p1 and are reset to vcm on p2d, after the decision.} -400 560 0 0 0.25 0.25 {}
+C {tgate.sym} 0 0 0 0 {name=XSXP}
+C {lab_pin.sym} -80 10 0 0 {name=l26 lab=p1}
+C {lab_pin.sym} -80 30 0 0 {name=l27 lab=p1b}
+C {lab_pin.sym} 80 10 0 1 {name=l28 lab=xp}
+C {lab_pin.sym} 80 30 0 1 {name=l29 lab=bxp}
+C {lab_pin.sym} 80 50 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 80 70 0 1 {name=l31 lab=vss}
+T {x branch to its bottom plate} -20 45 0 0 0.2 0.2 {}
+C {tgate.sym} 360 0 0 0 {name=XSXN}
+C {lab_pin.sym} 280 10 0 0 {name=l34 lab=p1}
+C {lab_pin.sym} 280 30 0 0 {name=l35 lab=p1b}
+C {lab_pin.sym} 440 10 0 1 {name=l36 lab=xn}
+C {lab_pin.sym} 440 30 0 1 {name=l37 lab=bxn}
+C {lab_pin.sym} 440 50 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 440 70 0 1 {name=l39 lab=vss}
+C {tgate.sym} 720 0 0 0 {name=XS1P}
+C {lab_pin.sym} 640 10 0 0 {name=l41 lab=p1}
+C {lab_pin.sym} 640 30 0 0 {name=l42 lab=p1b}
+C {lab_pin.sym} 800 10 0 1 {name=l43 lab=v1p}
+C {lab_pin.sym} 800 30 0 1 {name=l44 lab=b1p}
+C {lab_pin.sym} 800 50 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 800 70 0 1 {name=l46 lab=vss}
+T {v1 branch, 400 fF settles in under 1 ns} 700 45 0 0 0.2 0.2 {}
+C {tgate.sym} 1080 0 0 0 {name=XS1N}
+C {lab_pin.sym} 1000 10 0 0 {name=l49 lab=p1}
+C {lab_pin.sym} 1000 30 0 0 {name=l50 lab=p1b}
+C {lab_pin.sym} 1160 10 0 1 {name=l51 lab=v1n}
+C {lab_pin.sym} 1160 30 0 1 {name=l52 lab=b1n}
+C {lab_pin.sym} 1160 50 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1160 70 0 1 {name=l54 lab=vss}
+C {tgate.sym} 1440 0 0 0 {name=XS2P}
+C {lab_pin.sym} 1360 10 0 0 {name=l56 lab=p1}
+C {lab_pin.sym} 1360 30 0 0 {name=l57 lab=p1b}
+C {lab_pin.sym} 1520 10 0 1 {name=l58 lab=v2p}
+C {lab_pin.sym} 1520 30 0 1 {name=l59 lab=b2p}
+C {lab_pin.sym} 1520 50 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1520 70 0 1 {name=l61 lab=vss}
+T {v2 branch} 1420 45 0 0 0.2 0.2 {}
+C {tgate.sym} 1800 0 0 0 {name=XS2N}
+C {lab_pin.sym} 1720 10 0 0 {name=l64 lab=p1}
+C {lab_pin.sym} 1720 30 0 0 {name=l65 lab=p1b}
+C {lab_pin.sym} 1880 10 0 1 {name=l66 lab=v2n}
+C {lab_pin.sym} 1880 30 0 1 {name=l67 lab=b2n}
+C {lab_pin.sym} 1880 50 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1880 70 0 1 {name=l69 lab=vss}
+C {tgate.sym} 0 220 0 0 {name=XRX}
+C {lab_pin.sym} -80 230 0 0 {name=l71 lab=p2d}
+C {lab_pin.sym} -80 250 0 0 {name=l72 lab=p2db}
+C {lab_pin.sym} 80 230 0 1 {name=l73 lab=bxp}
+C {lab_pin.sym} 80 250 0 1 {name=l74 lab=bxn}
+C {lab_pin.sym} 80 270 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 80 290 0 1 {name=l76 lab=vss}
+T {bottom-plate pair shorts on p2d} -20 265 0 0 0.2 0.2 {}
+C {tgate.sym} 360 220 0 0 {name=XR1}
+C {lab_pin.sym} 280 230 0 0 {name=l79 lab=p2d}
+C {lab_pin.sym} 280 250 0 0 {name=l80 lab=p2db}
+C {lab_pin.sym} 440 230 0 1 {name=l81 lab=b1p}
+C {lab_pin.sym} 440 250 0 1 {name=l82 lab=b1n}
+C {lab_pin.sym} 440 270 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 440 290 0 1 {name=l84 lab=vss}
+C {tgate.sym} 720 220 0 0 {name=XR2}
+C {lab_pin.sym} 640 230 0 0 {name=l86 lab=p2d}
+C {lab_pin.sym} 640 250 0 0 {name=l87 lab=p2db}
+C {lab_pin.sym} 800 230 0 1 {name=l88 lab=b2p}
+C {lab_pin.sym} 800 250 0 1 {name=l89 lab=b2n}
+C {lab_pin.sym} 800 270 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 800 290 0 1 {name=l91 lab=vss}
+C {nswitch.sym} 1080 220 0 0 {name=XRTP}
+C {lab_pin.sym} 1000 230 0 0 {name=l93 lab=p2d}
+C {lab_pin.sym} 1160 230 0 1 {name=l94 lab=sump}
+C {lab_pin.sym} 1160 250 0 1 {name=l95 lab=vcm}
+C {lab_pin.sym} 1160 270 0 1 {name=l96 lab=vss}
+T {top plates near vcm, NMOS is enough} 1060 265 0 0 0.2 0.2 {}
+C {nswitch.sym} 1440 220 0 0 {name=XRTN}
+C {lab_pin.sym} 1360 230 0 0 {name=l99 lab=p2d}
+C {lab_pin.sym} 1520 230 0 1 {name=l100 lab=sumn}
+C {lab_pin.sym} 1520 250 0 1 {name=l101 lab=vcm}
+C {lab_pin.sym} 1520 270 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 220 0 0 {name=CXP model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 190 0 1 {name=l104 lab=sump}
+C {lab_pin.sym} 1800 250 0 1 {name=l105 lab=bxp}
+T {unit 100 fF: x weight 1} 1780 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C1P0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 410 0 1 {name=l108 lab=sump}
+C {lab_pin.sym} 0 470 0 1 {name=l109 lab=b1p}
+T {v1 weight 4, four units} -20 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 440 0 0 {name=C1P1 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 410 0 1 {name=l112 lab=sump}
+C {lab_pin.sym} 360 470 0 1 {name=l113 lab=b1p}
+C {sg13g2_pr/cap_cmim.sym} 720 440 0 0 {name=C1P2 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 410 0 1 {name=l115 lab=sump}
+C {lab_pin.sym} 720 470 0 1 {name=l116 lab=b1p}
+C {sg13g2_pr/cap_cmim.sym} 1080 440 0 0 {name=C1P3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 410 0 1 {name=l118 lab=sump}
+C {lab_pin.sym} 1080 470 0 1 {name=l119 lab=b1p}
+C {sg13g2_pr/cap_cmim.sym} 1440 440 0 0 {name=C2P0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 410 0 1 {name=l121 lab=sump}
+C {lab_pin.sym} 1440 470 0 1 {name=l122 lab=b2p}
+T {v2 weight 4, four units} 1420 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 440 0 0 {name=C2P1 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 410 0 1 {name=l125 lab=sump}
+C {lab_pin.sym} 1800 470 0 1 {name=l126 lab=b2p}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C2P2 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 630 0 1 {name=l128 lab=sump}
+C {lab_pin.sym} 0 690 0 1 {name=l129 lab=b2p}
+C {sg13g2_pr/cap_cmim.sym} 360 660 0 0 {name=C2P3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 630 0 1 {name=l131 lab=sump}
+C {lab_pin.sym} 360 690 0 1 {name=l132 lab=b2p}
+C {sg13g2_pr/cap_cmim.sym} 720 660 0 0 {name=CXN model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 630 0 1 {name=l134 lab=sumn}
+C {lab_pin.sym} 720 690 0 1 {name=l135 lab=bxn}
+C {sg13g2_pr/cap_cmim.sym} 1080 660 0 0 {name=C1N0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 630 0 1 {name=l137 lab=sumn}
+C {lab_pin.sym} 1080 690 0 1 {name=l138 lab=b1n}
+C {sg13g2_pr/cap_cmim.sym} 1440 660 0 0 {name=C1N1 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 630 0 1 {name=l140 lab=sumn}
+C {lab_pin.sym} 1440 690 0 1 {name=l141 lab=b1n}
+C {sg13g2_pr/cap_cmim.sym} 1800 660 0 0 {name=C1N2 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 630 0 1 {name=l143 lab=sumn}
+C {lab_pin.sym} 1800 690 0 1 {name=l144 lab=b1n}
+C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C1N3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 850 0 1 {name=l146 lab=sumn}
+C {lab_pin.sym} 0 910 0 1 {name=l147 lab=b1n}
+C {sg13g2_pr/cap_cmim.sym} 360 880 0 0 {name=C2N0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 850 0 1 {name=l149 lab=sumn}
+C {lab_pin.sym} 360 910 0 1 {name=l150 lab=b2n}
+C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=C2N1 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 850 0 1 {name=l152 lab=sumn}
+C {lab_pin.sym} 720 910 0 1 {name=l153 lab=b2n}
+C {sg13g2_pr/cap_cmim.sym} 1080 880 0 0 {name=C2N2 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 850 0 1 {name=l155 lab=sumn}
+C {lab_pin.sym} 1080 910 0 1 {name=l156 lab=b2n}
+C {sg13g2_pr/cap_cmim.sym} 1440 880 0 0 {name=C2N3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 850 0 1 {name=l158 lab=sumn}
+C {lab_pin.sym} 1440 910 0 1 {name=l159 lab=b2n}
+C {capa.sym} 1800 880 0 0 {name=CBXP m=1 value=2f}
+C {lab_pin.sym} 1800 850 0 1 {name=l161 lab=bxp}
+C {lab_pin.sym} 1800 910 0 1 {name=l162 lab=vss}
+T {bottom-plate parasitic, 2 % of 100 fF} 1780 925 0 0 0.2 0.2 {}
+C {capa.sym} 0 1100 0 0 {name=CBXN m=1 value=2f}
+C {lab_pin.sym} 0 1070 0 1 {name=l165 lab=bxn}
+C {lab_pin.sym} 0 1130 0 1 {name=l166 lab=vss}
+C {capa.sym} 360 1100 0 0 {name=CB1P m=1 value=8f}
+C {lab_pin.sym} 360 1070 0 1 {name=l168 lab=b1p}
+C {lab_pin.sym} 360 1130 0 1 {name=l169 lab=vss}
+T {bottom-plate parasitic, 2 % of 400 fF} 340 1145 0 0 0.2 0.2 {}
+C {capa.sym} 720 1100 0 0 {name=CB1N m=1 value=8f}
+C {lab_pin.sym} 720 1070 0 1 {name=l172 lab=b1n}
+C {lab_pin.sym} 720 1130 0 1 {name=l173 lab=vss}
+C {capa.sym} 1080 1100 0 0 {name=CB2P m=1 value=8f}
+C {lab_pin.sym} 1080 1070 0 1 {name=l175 lab=b2p}
+C {lab_pin.sym} 1080 1130 0 1 {name=l176 lab=vss}
+C {capa.sym} 1440 1100 0 0 {name=CB2N m=1 value=8f}
+C {lab_pin.sym} 1440 1070 0 1 {name=l178 lab=b2n}
+C {lab_pin.sym} 1440 1130 0 1 {name=l179 lab=vss}
+C {capa.sym} 1800 1100 0 0 {name=CWTP m=1 value=10f}
+C {lab_pin.sym} 1800 1070 0 1 {name=l181 lab=sump}
+C {lab_pin.sym} 1800 1130 0 1 {name=l182 lab=vss}
+T {top-plate wire to the comparator, estimate} 1780 1145 0 0 0.2 0.2 {}
+C {capa.sym} 0 1320 0 0 {name=CWTN m=1 value=10f}
+C {lab_pin.sym} 0 1290 0 1 {name=l185 lab=sumn}
+C {lab_pin.sym} 0 1350 0 1 {name=l186 lab=vss}
