@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # ---------------------------------------------------------------- main job ---
 # Half-scale DC input at the typical corner, both modes
 dc: netlists
-	signoff sim signoff/shavix.toml dc --corner tt --at speed=1,0
+	signoff sim signoff/shavix.toml dc --corner tt --at speed=1,0 --samples 0
 
 # ------------------------------------------------------------------- tests ---
 unit:

@@ -3,57 +3,8 @@ Shavix modulator, half-scale DC input, bitstream mean and supply power
 * dc.sp    whole modulator at half scale, transistors
 * ----------------------------------------------------------------------------
 
-.include spice/integ2.spice
-.include spice/shavix.spice
-
-* solver
-* reltol = 1e-3 halves the CPU time of the config's 1e-4. Trapezoidal
-* integration stops with "timestep too small" during the supply ramp, so
-* gear stays.
-.options method=gear reltol=1e-3
-
-* timing
-.param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}
-.param tclk   = {1 / fclk}
-.param tramp  = 1u
-.param t1     = {tramp + 0.2u}
-.param tstop  = {t1 + 288.3 * tclk}
-.param tmax   = {tclk / 25}
-.csparam tclk  = {tclk}
-.csparam t1    = {t1}
-.csparam tstop = {tstop}
-.csparam tmax  = {tmax}
-.csparam vsup  = {vdd}
-
-* supply and bench references
-* Every source ramps with the supply; the bias current and the references
-* come from their own sources, so vsup carries the IP's power alone.
-vsup   vdds  0     pwl(0 0 {tramp} {vdd})
-rsup   vdds  vdd   0.5
-vref   vdda  0     pwl(0 0 {tramp} {vdd})
-ibias  vdda  ibias pwl(0 0 {tramp} 10u)
-ribias vdda  ibias 100meg
-vvcm   vcms  0     pwl(0 0 {tramp} {vcm})
-rvcm   vcms  vcm   20
-vrefp  refps 0     pwl(0 0 {tramp} {vcm + vfs / 2})
-rrefp  refps refp  20
-vrefn  refns 0     pwl(0 0 {tramp} {vcm - vfs / 2})
-rrefn  refns refn  20
-vspeed speeds 0    pwl(0 0 {tramp} {speed * vdd})
-rspeed speeds speed 1k
-
-* half-scale input, +0.6 V differential at vfs = 1.2 V
-vinp   inps  0     pwl(0 0 {tramp} {vcm + vfs / 4})
-rinp   inps  inp   200
-vinn   inns  0     pwl(0 0 {tramp} {vcm - vfs / 4})
-rinn   inns  inn   200
-
-* clock, clock 1 rises at t1
-vclk   clks  0     pulse(0 {vdd} {t1} 1n 1n {tclk / 2 - 1n} {tclk})
-rclk   clks  clk   50
-
-xdut vdd 0 inp inn vcm refp refn ibias clk speed dout shavix
-cdout dout 0 100f
+.param clocks = 288
+.include benches/modulator.inc
 
 .control
 set num_threads=1

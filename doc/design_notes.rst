@@ -38,16 +38,22 @@ capacitors were raised from 100 fF to 150 fF and from 200 fF to 300 fF,
 which gives 1.36 ns and 2.90 ns there and 4.5 ns dead time at ss, 3.0 V,
 85 C.
 
-1.4 Whole-modulator transient too slow
---------------------------------------
+1.4 Whole-modulator transient too slow and not robust
+-----------------------------------------------------
 
-With gear integration and reltol = 1e-4 the dc bench took about 30 CPU
-minutes for 288 clocks at the typical corner, five times the plan's budget.
-Trapezoidal integration at reltol = 1e-3 needs 65,000 Newton iterations for
-60 clocks against 112,000 with gear, and a bypass capacitor on the bench
-supply or a larger iteration limit changed nothing. The whole-modulator
-benches now use trapezoidal integration at reltol = 1e-3, and their result
-was compared with a gear run of the same deck (section 2).
+With gear integration at reltol = 1e-4, the sign-off default, the dc bench
+took about 30 CPU minutes for 288 clocks at the typical corner, five times
+the plan's budget. At reltol = 1e-3 it takes less than half that, but gear
+with the default trtol, trapezoidal integration, KLU, rshunt, a larger
+iteration limit, a bypass capacitor on the bench supply and pin capacitance
+on every bench input all stopped with "timestep too small", at a clock edge
+or during the supply ramp, somewhere between the ramp and clock 250. With
+the phases from ideal bench sources in place of clkgen the same deck ran,
+so the generator's slow internal edges and their loads are involved, but no
+single device was found. trtol = 3.5 at reltol = 1e-3 finished 288 audio
+clocks at tt in 735,000 Newton iterations, with the same bitstream mean as
+reltol = 5e-4. The whole-modulator benches use that setting, and the run
+takes about 12 CPU minutes in the audio mode, twice the plan's budget.
 
 1.5 Figures printed after a failed transient
 --------------------------------------------
@@ -89,3 +95,60 @@ for a 2.84 ns gap at ff, 3.6 V, -20 C and a 6.2 ns dead time at ss, 3.0 V,
 With the longer gap at ss, 3.0 V, 85 C, the p2 edge fell just before the
 clkgen bench's measuring window, and the p2d delay read -92.8 ns. The bench
 now times p2d from the p2 edge that precedes it.
+
+1.10 CMFB stand-in with the wrong sign
+--------------------------------------
+
+In the first ota1 bench the averaged stand-in of the refresh bank drove the
+control node the wrong way, and the outputs sat at 0.23 V. The controlling
+nodes of the stand-in were swapped.
+
+1.11 OTA gain capped by the refresh stand-in
+--------------------------------------------
+
+The first stand-in loaded each output with the averaged refresh resistance,
+325 kOhm a side, which capped the differential gain at 59.5 dB. A settled
+switched-capacitor integrator does not lose its charge to the refresh banks,
+so the stand-in now acts on the common mode only. With 1 um NMOS cascodes
+and 4 um bottom devices the gain is 78 to 82 dB.
+
+1.12 ota2 clocked common mode off its operating point
+-----------------------------------------------------
+
+The clocked common mode of ota2 sat 17 to 26 mV from its .op value, because
+the refresh switches injected charge into a soft cmref node every phase.
+Switch pairs of equal 0.6 um width, 300 fF refresh capacitors and 2 pF on
+ota2's cmref bring the difference under 5 mV.
+
+1.13 First-integrator noise far above its limit
+-----------------------------------------------
+
+The first ota1 read 126 nV/rtHz against the specification's 20 nV/rtHz, with
+short current sources dominating. Lengthening the bottom NMOS from 2 to 4 um
+and the top PMOS and tail from 1 to 2 um brought it to 86 nV/rtHz at tt. The
+remaining noise is the 1/f noise of the HV devices: the input pair gives
+66 nV/rtHz, the bottom NMOS 47, the top PMOS 45, the CMFB NMOS 25 and the
+switches 22 at the fast corner. Even a pair sized for the 1/f optimum (Cp
+near Cs1 + Ci1) lands near 45 nV/rtHz, so the row stays unmet until the first
+OTA is chopped, which the specification names as later work.
+
+1.14 Kickback through the real summer at 100 uV
+-----------------------------------------------
+
+With platch on the fall of p1e and the real summer driving the comparator,
+a +100 uV clock was still decided as -1, because the summer's top plates
+ring by about 0.3 mV during the kickback. The comparator alone resolves
+under 20 uV. A 0.3 mV error at the quantizer is suppressed by the loop gain
+like a comparator offset, so it was left as it is, and the comparator bench
+drives its inputs through a 930 fF stand-in of the summer (with a bench-only
+1 GOhm DC path) to show the 100 uV decision and the DAC gating.
+
+1.15 Start-up read on the in-phase kick
+---------------------------------------
+
+The first start-up bench read the output common modes at every time point,
+so the kick at the start of each phase, 127 to 142 mV at tt, kept the count
+at the end of the record (62 and 64 clocks). The common mode is now read at
+each clock edge, where a phase ends and the next stage has sampled, and the
+kick over the last 16 clocks is printed beside the count. Start-up then
+reads 5 clocks in the audio mode and 3 in the listening mode at tt.

@@ -37,14 +37,7 @@ proc dcmean::measure {dir {target 0.5}} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "dcmean.tcl"} {
-    if {[llength $argv]} {
-        set dir [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        set dir .
-    }
-    if {[catch {dcmean::measure $dir} result]} {
+    if {[catch {dcmean::measure [wave::directory $argv]} result]} {
         puts stderr "dcmean: $result"
         exit 1
     }

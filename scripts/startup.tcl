@@ -18,7 +18,11 @@ proc startup::error_at {row columns} {
 }
 
 # Clocks after clock 1 until the error stays within the band
-# A record that ends outside the band reads one clock past its end.
+# The common mode is read at every clock edge, where a phase ends and the
+# next stage has sampled, so the kick at the start of each phase is not
+# counted as start-up. A record that ends outside the band reads one clock
+# past its end. The largest excursion between edges over the last 16 clocks
+# is returned as the kick.
 proc startup::measure {dir {band 0.05}} {
     set timing [wave::timing [file join $dir startup_timing.txt] {t1 tclk clocks}]
     dict with timing {}
@@ -29,40 +33,55 @@ proc startup::measure {dir {band 0.05}} {
     }
     set rows [lindex $table 1]
     set end [lindex $rows end 0]
-    if {$end < $t1 + ($clocks - 0.5) * $tclk} {
+    if {$end < $t1 + $clocks * $tclk} {
         error "record ends at $end s, before clock $clocks"
     }
-    set outside -1e99
-    foreach row $rows {
-        set error [error_at $row $columns]
-        if {$error > $band} {
-            set outside [lindex $row 0]
+
+    # edge samples
+    set times {}
+    for {set half 0} {$half <= 2 * int($clocks)} {incr half} {
+        lappend times [expr {$t1 + $half * $tclk / 2.0}]
+    }
+    set samples {}
+    foreach name {v1p v1n v2p v2n vcm} {
+        lappend samples [wave::sample $table $name $times]
+    }
+    set outside -1
+    set final 0.0
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set row [list [lindex $times $index]]
+        foreach column $samples {
+            lappend row [lindex $column $index]
+        }
+        set final [error_at $row {1 2 3 4 5}]
+        if {$final > $band} {
+            set outside $index
         }
     }
-    set final [error_at [lindex $rows end] $columns]
     if {$final > $band} {
         set count [expr {int($clocks) + 1}]
-    } elseif {$outside < $t1} {
-        set count 0
     } else {
-        set count [expr {int(ceil(($outside - $t1) / $tclk))}]
+        set count [expr {int(ceil(($outside + 1) / 2.0))}]
     }
-    return [list $count $final]
+
+    # kick between edges
+    set kick 0.0
+    set from [expr {$t1 + ($clocks - 16) * $tclk}]
+    foreach row $rows {
+        if {[lindex $row 0] >= $from} {
+            set kick [expr {max($kick, [error_at $row $columns])}]
+        }
+    }
+    return [list $count $final $kick]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "startup.tcl"} {
-    if {[llength $argv]} {
-        set dir [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        set dir .
-    }
-    if {[catch {startup::measure $dir} result]} {
+    if {[catch {startup::measure [wave::directory $argv]} result]} {
         puts stderr "startup: $result"
         exit 1
     }
-    lassign $result count final
+    lassign $result count final kick
     puts "clocks = $count"
     puts "final_cm_mv = [format %.3f [expr {$final * 1e3}]]"
+    puts "kick_cm_mv = [format %.3f [expr {$kick * 1e3}]]"
 }

@@ -112,3 +112,16 @@ proc wave::timing {path keys} {
     }
     return $result
 }
+
+# Run folder of a post script
+# The first argument, else $SIGNOFF_DIR, else the current folder.
+proc wave::directory {arguments} {
+    global env
+    if {[llength $arguments]} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists env(SIGNOFF_DIR)]} {
+        return $env(SIGNOFF_DIR)
+    }
+    return .
+}

@@ -62,6 +62,45 @@ test startup-never "never settled reads past the record" -body {
     lindex [startup::measure $scratch/e] 0
 } -result 65
 
+# Kicks between clock edges
+# A 200 mV common-mode kick 10 ns after every edge up to clock 40 does not
+# count, because it has died away by the next edge. The same kick held across
+# the edges up to clock 19.5 does.
+proc add_kick {dir width last} {
+    set table [wave::read $dir/startup_cm.txt]
+    set period 97.65625e-9
+    set chan [open $dir/startup_cm.txt w]
+    puts $chan " time v1p v1n v2p v2n vcm"
+    foreach row [lindex $table 1] {
+        lassign $row time v1p v1n v2p v2n vcm
+        set phase [expr {fmod($time - 2e-6, $period / 2)}]
+        if {$time > 2e-6 && $time < 2e-6 + $last * $period && $phase > 10e-9 && $phase < 10e-9 + $width} {
+            set v1p [expr {$v1p + 0.2}]
+            set v1n [expr {$v1n + 0.2}]
+        }
+        puts $chan "$time $v1p $v1n $v2p $v2n $vcm"
+    }
+    close $chan
+}
+
+test startup-kick "kicks between edges are not start-up" -body {
+    write_record $scratch/k 0.01 $period 0.0 $period
+    add_kick $scratch/k 20e-9 40
+    lrange [startup::measure $scratch/k] 0 0
+} -result 0
+
+test startup-kick-size "kick is reported" -body {
+    write_record $scratch/k2 0.01 $period 0.0 $period
+    add_kick $scratch/k2 20e-9 64
+    format %.2f [lindex [startup::measure $scratch/k2] 2]
+} -result 0.20
+
+test startup-held "an error held across an edge counts" -body {
+    write_record $scratch/h 0.01 $period 0.0 $period
+    add_kick $scratch/h [expr {$period / 2}] 19.75
+    lindex [startup::measure $scratch/h] 0
+} -result 20
+
 # Bad inputs
 test startup-missing "missing record fails" -body {
     file mkdir $scratch/empty
