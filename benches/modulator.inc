@@ -9,9 +9,9 @@
 * solver
 * reltol = 1e-3 takes less than half the CPU time of the 1e-4 that the
 * small-signal benches use. At that tolerance gear with the default trtol,
-* and trapezoidal integration, stop with "timestep too small"; trtol = 3.5
-* tightens the step control enough to finish.
-.options method=gear reltol=1e-3 trtol=3.5
+* and trapezoidal integration, stop with "timestep too small"; trtol = 2
+* tightens the step control enough to finish in both modes.
+.options method=gear reltol=1e-3 trtol=2
 
 * timing
 .param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}

@@ -52,8 +52,10 @@ the phases from ideal bench sources in place of clkgen the same deck ran,
 so the generator's slow internal edges and their loads are involved, but no
 single device was found. trtol = 3.5 at reltol = 1e-3 finished 288 audio
 clocks at tt in 735,000 Newton iterations, with the same bitstream mean as
-reltol = 5e-4. The whole-modulator benches use that setting, and the run
-takes about 12 CPU minutes in the audio mode, twice the plan's budget.
+reltol = 5e-4, but stopped at clock 247 in the listening mode. trtol = 2
+finished the listening mode in 900,000 iterations (19 CPU minutes, mean
+0.5000, 1.14 mW). The whole-modulator benches use reltol = 1e-3 with
+trtol = 2, which is two to three times the plan's CPU budget.
 
 1.5 Figures printed after a failed transient
 --------------------------------------------
