@@ -43,7 +43,7 @@ which gives 1.36 ns and 2.90 ns there and 4.5 ns dead time at ss, 3.0 V,
 
 With gear integration at reltol = 1e-4, the sign-off default, the dc bench
 took about 30 CPU minutes for 288 clocks at the typical corner, five times
-the plan's budget. At reltol = 1e-3 it takes less than half that, but gear
+the CPU budget in Shavix architecture, section 4. At reltol = 1e-3 it takes less than half that, but gear
 with the default trtol, trapezoidal integration, KLU, rshunt, a larger
 iteration limit, a bypass capacitor on the bench supply and pin capacitance
 on every bench input all stopped with "timestep too small", at a clock edge
@@ -55,7 +55,7 @@ clocks at tt in 735,000 Newton iterations, with the same bitstream mean as
 reltol = 5e-4, but stopped at clock 247 in the listening mode. trtol = 2
 finished the listening mode in 900,000 iterations (19 CPU minutes, mean
 0.5000, 1.14 mW). The whole-modulator benches use reltol = 1e-3 with
-trtol = 2, which is two to three times the plan's CPU budget.
+trtol = 2, which is two to three times that budget.
 
 1.5 Figures printed after a failed transient
 --------------------------------------------
@@ -154,3 +154,13 @@ at the end of the record (62 and 64 clocks). The common mode is now read at
 each clock edge, where a phase ends and the next stage has sampled, and the
 kick over the last 16 clocks is printed beside the count. Start-up then
 reads 5 clocks in the audio mode and 3 in the listening mode at tt.
+
+1.16 Mismatch runs that stop early
+----------------------------------
+
+In the CI run of the dc bench, 3 of the 18 mismatch runs (tt listening
+sample 1, fast audio samples 2 and 3) stopped with "timestep too small"
+before clock 288, at 13.3, 18.5 and 24.4 us, even at trtol = 2. The nominal
+runs and the other 15 samples finished with mean errors of 0 to 0.0078. The
+cause is the same as in note 1.4 and is not found yet, so the row stays
+pending.

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst    findings of the plan review and what covers them
+.. design_review.rst    findings of the architecture review and their cover
 .. ---------------------------------------------------------------------------
 
 =====================
@@ -9,10 +9,10 @@ Shavix design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it,
-one on ordinary operation (R), one on the budgets (B) and one on limits,
-errors and mode changes (L). A second review of the plan added the cases S1
-and S2. Each finding is listed below with its severity, the change made and
+The Shavix architecture was reviewed before design work by reviewers who had
+no part in it, one on ordinary operation (R), one on the budgets (B) and one
+on limits, errors and mode changes (L). A second review of the architecture
+added the cases S1 and S2. Each finding is listed below with its severity, the change made and
 the test or run that covers it. Where the covering bench is not built yet, the
 row says so and the item stands in ``signoff/pending``.
 
@@ -173,3 +173,52 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - Bench-only resistors are noiseless (noisy=0).
      - ``noise`` bench prints their contribution, which must be zero.
+
+2. Review of the changes made in design
+=======================================
+
+Four changes to the architecture were made during design: the comparator
+evaluates from the fall of p1e, the summer's bottom plates are reset by
+shorting each pair, the clock generator's delays are weak inverters into MIM
+capacitors, and an undecided comparator is tipped to +1 at p2d. A reviewer
+who had no part in the design worked these through at ss, 3.0 V, 85 C and at
+ff, 3.6 V, -20 C from the netlists and the recorded crossing runs, without
+new simulations. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - T1
+     - With the real summer a +100 uV input is decided as -1, while the
+       comparator rows pass on a capacitor stand-in, so the band of inputs
+       the real quantizer decides wrongly is not measured at any corner.
+     - minor
+     - None yet. Either decision at such an input leaves an error near the
+       full DAC level, and the half-scale mean over 256 clocks moves by at
+       most 0.006. A quantizer bench with the real summer is listed.
+     - Not built yet (``quantizer_bench`` in ``signoff/pending``).
+   * - T2
+     - No bench reaches the default bit: every comparator clock decides 9 to
+       20 ns before p2d, so the +1 tip and the agreement of dp and dout in
+       that case are not shown.
+     - minor
+     - None yet. A clock with both inputs below the pair's threshold would
+       reach it.
+     - Not built yet (``default_bit_bench`` in ``signoff/pending``).
+   * - T3
+     - dout now changes a lead time before p1 ends, and after a default bit
+       about 3 ns after p2d, so "valid from the end of p1" is no longer true.
+     - minor
+     - dout is read on the rising edge of clk, as the dc bench's mean does,
+       and the port table says so.
+     - ``tests/dcmean.test``, case ``window``; README port table.
+
+The same review found the edge order, the sampling instants, the pair-shorting
+reset, the clock generator margins, the default-bit filter, start-up, the
+speed pin and overload sound at both crossings.

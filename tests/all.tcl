@@ -10,14 +10,15 @@ set failed 0
 set passed 0
 
 # Count at the end of each test file
-# runAllTests calls the hook once more for its own totals, which is skipped.
+# In one process the counts run on from file to file, so the last file's
+# figures are the totals.
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
     if {[file extension [info script]] ne ".test"} {
         return
     }
-    set ::passed [expr {$::passed + $numTests(Passed)}]
-    set ::failed [expr {$::failed + $numTests(Failed)}]
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
 }
 runAllTests
 puts "tests: $passed passed, $failed failed"

@@ -22,7 +22,43 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from one run of `make test` (CI) on commit efd3d96,
+on 2026-12-22. Every figure is from a schematic simulation in ngspice, with
+estimated wire loads; no layout is extracted yet. Each gives the worst value
+over the corners run (tt, slow = ss 3.0 V -20 C, fast = ff 3.6 V 85 C) and
+both modes unless the row says otherwise. The small-signal figures come from
+a static hold-phase configuration and are estimates for a clocked circuit.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dc_tt, mean error at half scale (tt) | at most 0.02 | 0.0078 | tt audio (listening 0.0000) | met |
+| dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 in 15 of 18 runs | 3 runs stop early | unmet, pending |
+| power_audio | at most 5 mW | 4.31 mW | tt | met |
+| power_listen | at most 1.5 mW | 1.14 mW | tt | met |
+| startup | at most 32 clocks | 5 clocks | tt, slow and fast audio | met |
+| ota1_gain | at least 60 dB | 78.4 dB | fast listening | met |
+| ota1_pm | at least 60 deg | 75.8 deg | slow audio | met |
+| ota1_cm_pm | at least 60 deg | 85.6 deg | slow audio | met |
+| ota2_gain | at least 60 dB | 70.8 dB | slow listening | met |
+| ota2_pm | at least 60 deg | 90.3 deg | fast listening | met |
+| ota2_cm_pm | at least 60 deg | 78.8 deg | fast audio | met |
+| noise_integ1, .noise estimate | at most 20 nV/rtHz | 98.5 nV/rtHz | fast (tt 86.4) | unmet, pending |
+| sndr_audio, sndr_listen, agree (model) | 86 dB, 80 dB, 0.02 | not built | | pending |
+| clkgen_gap | at least 2 ns | 2.84 ns | ff 3.6 V -20 C | met |
+| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 2.11 ns | ff 3.6 V -20 C | met |
+| clkgen_dead | at most 8 ns | 6.20 ns | ss 3.0 V 85 C | met |
+| comparator_slack_1mv, _100uv | at least 0 ns | 20.1 ns | ss 3.0 V 85 C | met |
+| comparator_sign, comparator_overlap | 0 | 0 | every corner and ss 3.0 V 85 C | met |
+
+The same run printed these figures beside the rows: ota1 input-pair gate
+capacitance Cp of 1.70 pF in the audio mode, ota1 slew rate of 40.3 V/us at
+the slow corner in the audio mode (47.0 at tt), and a start-up kick of the
+output common mode within each phase of up to 190 mV at the slow corner.
+The start-up count reads the common mode at each clock edge.
+
+That run ended SIGNOFF FAIL, because dc_tracking, whose three early stops
+gave no value, was not yet on the pending list. It has been listed since,
+with the rows above that are unmet or not built; the run was not repeated.
 
 ## 2. Ports
 
@@ -37,7 +73,7 @@ The top cell `shavix` has the ports below.
 | ibias | input | 10 uA into a diode-connected NMOS in ota1, mirrored to ota2 |
 | clk | input | 10.24 MHz (speed = 1) or 2.56 MHz (speed = 0), 0 to vdd, 50 % duty |
 | speed | input | 1 audio mode, 0 listening mode |
-| dout | output | bitstream, 1 is +full scale, valid from the decision to the next decision |
+| dout | output | bitstream, 1 is +full scale; read it on the rising edge of clk |
 
 ## 3. Design
 
@@ -87,11 +123,31 @@ make, tcl and tcllib and calls `make test`.
 
 ## 5. Bench CPU times
 
-CPU_TABLE
+Each figure below is the wall time of one single-threaded ngspice run in
+the CI run above, with eight runs sharing eight cores, so it is close to the
+run's CPU time. The CI run took 4,399 s in all.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| dc, tt (audio and listening) | 8 | 19 to 20 |
+| dc, fast | 6 | 19 to 20 |
+| dc, slow | 6 | 41 to 44 |
+| startup (64 clocks) | 6 | 4 to 5 |
+| ota1 | 6 | 1.0 to 1.3 |
+| ota2 | 6 | 0.4 |
+| noise | 3 | 0.2 to 0.3 |
+| comparator | 4 | 0.3 |
+| clkgen | 2 | 0.2 |
+
+A 288-clock run takes three to seven times the 6 CPU minutes planned in the
+Shavix architecture, section 4, because the transient needs reltol = 1e-3
+with trtol = 2 to finish (see the design notes). The whole of CI therefore
+needs about 520 CPU minutes and does not fit 120 minutes on two cores. This
+is listed in `signoff/pending`.
 
 ## 6. Open items
 
 Every figure not yet met, and every part of the specification not built yet,
-is listed in `signoff/pending` with its reason. The design review of the plan
-is kept in `doc/design_review.rst` and the design failures met on the way in
+is listed in `signoff/pending` with its reason. The design review of the
+architecture is kept in `doc/design_review.rst` and the design failures met on the way in
 `doc/design_notes.rst`.
