@@ -11,6 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
+CROSSING_BENCHES := clkgen comparator ota1 ota2 noise
 
 .PHONY: all netlists dc unit test crossings clean
 all: netlists
@@ -27,9 +28,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
 
 # ---------------------------------------------------------------- main job ---
-# Half-scale DC input at the typical corner, both modes
+# Half-scale DC input at the typical corner, in each mode
 dc: netlists
-	signoff sim signoff/shavix.toml dc --corner tt --at speed=1,0 --samples 0
+	signoff sim signoff/shavix.toml dc --corner tt --samples 0
 
 # ------------------------------------------------------------------- tests ---
 unit:
@@ -44,12 +45,13 @@ test: netlists unit
 	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI
+CROSSINGS := slow ss_hot ff_cold ff_low_hot ss_bcs ff_wcs
 crossings: netlists
 	@mkdir -p runs
-	signoff sim signoff/shavix.toml clkgen comparator ota1 ota2 noise --corner slow --at temp=85 --at speed=1 \
-	    | tee runs/crossing_slow_hot.txt
-	signoff sim signoff/shavix.toml clkgen comparator ota1 ota2 noise --corner fast --at temp=-20 --at speed=1 \
-	    | tee runs/crossing_fast_cold.txt
+	@for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	        | tee runs/crossing_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

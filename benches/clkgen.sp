@@ -22,7 +22,7 @@ vper   per   0     {period}
 vstart start 0     {tclock}
 
 * ---------------------------------------------------------------- generator
-xdut vddc 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db platch clkgen
+xdut vddc 0 clk p1 p1b p1e p2 p2e p2d platch clkgen
 
 * ------------------------------------------------------------------- loads
 * Phase-line loads are estimates of the integrators' and summer's switch gates
@@ -30,13 +30,9 @@ xdut vddc 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db platch clkgen
 cp1    p1    0  0.6p
 cp1b   p1b   0  0.6p
 cp2    p2    0  0.6p
-cp2b   p2b   0  0.6p
 cp1e   p1e   0  0.3p
-cp1eb  p1eb  0  0.3p
 cp2e   p2e   0  0.3p
-cp2eb  p2eb  0  0.3p
 cp2d   p2d   0  0.3p
-cp2db  p2db  0  0.3p
 
 * comparator on platch, 2 mV input
 vcmp   cms   0  {vcm}
@@ -48,7 +44,7 @@ cdout  dout  0  100f
 
 .control
 set num_threads=1
-save p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db vidd#branch vdd per start
+save p1 p1b p1e p2 p2e p2d vidd#branch vdd per start
 run
 
 * ------------------------------------------------------------ thresholds
@@ -61,28 +57,22 @@ let tcycle = v(start)[0] + 2*tperiod - 0.25*tperiod
 let tend = tcycle + tperiod
 
 * ---------------------------------------------------------------- edges
-set names = ( p2f p2br p1er p1ebf p1r p1bf p1ef p1ebr p1f p1br p2er p2ebf p2r p2bf p2dr p2ef p2ebr )
-set names = ( $names p1rise p1fall p1brise p1bfall p2rise p2fall p2brise p2bfall idd )
+set names = ( p2f p1er p1r p1bf p1ef p1f p1br p2er p2r p2dr p2ef )
+set names = ( $names p1rise p1fall p1brise p1bfall p2rise p2fall idd )
 foreach name $names
   let $name = 1e30
 end
 meas tran p2f   when v(p2)=$&vh   fall=1 td=$&tcycle > /dev/null
-meas tran p2br  when v(p2b)=$&vh  rise=1 td=$&tcycle > /dev/null
 meas tran p1er  when v(p1e)=$&vh  rise=1 td=$&tcycle > /dev/null
-meas tran p1ebf when v(p1eb)=$&vh fall=1 td=$&tcycle > /dev/null
 meas tran p1r   when v(p1)=$&vh   rise=1 td=$&tcycle > /dev/null
 meas tran p1bf  when v(p1b)=$&vh  fall=1 td=$&tcycle > /dev/null
 meas tran p1ef  when v(p1e)=$&vh  fall=1 td=$&tcycle > /dev/null
-meas tran p1ebr when v(p1eb)=$&vh rise=1 td=$&tcycle > /dev/null
 meas tran p1f   when v(p1)=$&vh   fall=1 td=$&tcycle > /dev/null
 meas tran p1br  when v(p1b)=$&vh  rise=1 td=$&tcycle > /dev/null
 meas tran p2er  when v(p2e)=$&vh  rise=1 td=$&tcycle > /dev/null
-meas tran p2ebf when v(p2eb)=$&vh fall=1 td=$&tcycle > /dev/null
 meas tran p2r   when v(p2)=$&vh   rise=1 td=$&tcycle > /dev/null
-meas tran p2bf  when v(p2b)=$&vh  fall=1 td=$&tcycle > /dev/null
 meas tran p2dr  when v(p2d)=$&vh  rise=1 td=$&tcycle > /dev/null
 meas tran p2ef  when v(p2e)=$&vh  fall=1 td=$&tcycle > /dev/null
-meas tran p2ebr when v(p2eb)=$&vh rise=1 td=$&tcycle > /dev/null
 
 * 10 to 90 % transitions of the main phases
 meas tran p1rise  trig v(p1)  val=$&vlo rise=1 td=$&tcycle targ v(p1)  val=$&vhi rise=1 td=$&tcycle > /dev/null
@@ -91,8 +81,6 @@ meas tran p1brise trig v(p1b) val=$&vlo rise=1 td=$&tcycle targ v(p1b) val=$&vhi
 meas tran p1bfall trig v(p1b) val=$&vhi fall=1 td=$&tcycle targ v(p1b) val=$&vlo fall=1 td=$&tcycle > /dev/null
 meas tran p2rise  trig v(p2)  val=$&vlo rise=1 td=$&tcycle targ v(p2)  val=$&vhi rise=1 td=$&tcycle > /dev/null
 meas tran p2fall  trig v(p2)  val=$&vhi fall=1 td=$&tcycle targ v(p2)  val=$&vlo fall=1 td=$&tcycle > /dev/null
-meas tran p2brise trig v(p2b) val=$&vlo rise=1 td=$&tcycle targ v(p2b) val=$&vhi rise=1 td=$&tcycle > /dev/null
-meas tran p2bfall trig v(p2b) val=$&vhi fall=1 td=$&tcycle targ v(p2b) val=$&vlo fall=1 td=$&tcycle > /dev/null
 
 meas tran idd avg i(vidd) from=$&tcycle to=$&tend > /dev/null
 
@@ -111,13 +99,13 @@ end
 * ---------------------------------------------------------------- figures
 * A gap runs from the last falling line of one phase to the first rising line
 * of the other, early lines included.
-let gap1 = min(p1r, min(p1bf, min(p1er, p1ebf))) - max(p2f, p2br)
-let gap2 = min(p2r, min(p2bf, min(p2er, p2ebf))) - max(p1f, p1br)
+let gap1 = min(p1r, min(p1bf, p1er)) - p2f
+let gap2 = min(p2r, p2er) - max(p1f, p1br)
 let gap = min(gap1, gap2)
 let dead = max(gap1, gap2)
-let lead1 = min(p1f, p1br) - max(p1ef, p1ebr)
-let lead2 = min(p2f, p2br) - max(p2ef, p2ebr)
-let edge = max(max(max(p1rise, p1fall), max(p1brise, p1bfall)), max(max(p2rise, p2fall), max(p2brise, p2bfall)))
+let lead1 = min(p1f, p1br) - p1ef
+let lead2 = p2f - p2ef
+let edge = max(max(max(p1rise, p1fall), max(p1brise, p1bfall)), max(p2rise, p2fall))
 * p2d is timed from the p2 edge just before it, which can fall either side of
 * the window start when the gap is long.
 let p2rd = 1e30

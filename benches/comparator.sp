@@ -58,7 +58,7 @@ rsump  xp    sump  1g
 rsumn  xn    sumn  1g
 
 * ------------------------------------------------------------------ blocks
-xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db platch clkgen
+xclk vdd 0 clk p1 p1b p1e p2 p2e p2d platch clkgen
 xdut vdd 0 sump sumn platch p2 p2d dp dpb dn dnb dout comparator
 
 * ------------------------------------------------------------------- loads
@@ -72,13 +72,9 @@ cdout  dout  0  100f
 cp1    p1    0  0.6p
 cp1b   p1b   0  0.6p
 cp2    p2    0  0.6p
-cp2b   p2b   0  0.6p
 cp1e   p1e   0  0.3p
-cp1eb  p1eb  0  0.3p
 cp2e   p2e   0  0.3p
-cp2eb  p2eb  0  0.3p
 cp2d   p2d   0  0.3p
-cp2db  p2db  0  0.3p
 
 .control
 set num_threads=1

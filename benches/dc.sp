@@ -4,6 +4,7 @@ Shavix modulator, half-scale DC input, bitstream mean and supply power
 * ----------------------------------------------------------------------------
 
 .param clocks = 288
+.param xin    = {vfs / 2}
 .include benches/modulator.inc
 
 .control
@@ -11,14 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dout) i(vsup)
-tran $&tmax $&tstop 0 $&tmax
-
-* A transient that stops early (timestep too small) prints no figure.
-let tend = time[length(time) - 1]
-if tend < tstop * 0.9999
-  echo "transient stopped at $&tend s"
-  quit 1
-end
+.endc
+.include benches/modulator.ctl
+.control
 
 * bitstream record for the mean
 wrdata dc_dout.txt v(dout)

@@ -1,17 +1,20 @@
 * ----------------------------------------------------------------------------
 * modulator.inc    whole-modulator harness for the dc and startup benches
 * ----------------------------------------------------------------------------
-* The deck sets clocks, the number of clock periods after clock 1.
+* The deck sets clocks, the number of clock periods after clock 1, and xin,
+* the differential DC input.
 
 .include spice/integ2.spice
 .include spice/shavix.spice
 
 * solver
 * reltol = 1e-3 takes less than half the CPU time of the 1e-4 that the
-* small-signal benches use. At that tolerance gear with the default trtol,
-* and trapezoidal integration, stop with "timestep too small"; trtol = 2
-* tightens the step control enough to finish in both modes.
-.options method=gear reltol=1e-3 trtol=2
+* small-signal benches use. trtol = 2 keeps the time step short where a clock
+* generator stage crosses a gate threshold, because a Newton failure there
+* can stop the run. The step is held to a 25th of the audio clock in both
+* modes, because the listening mode's quiet periods otherwise let it grow to
+* 15 ns ahead of a clock edge.
+.options method=trap reltol=1e-3 trtol=2 klu
 
 * timing
 .param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}
@@ -19,7 +22,7 @@
 .param tramp  = 1u
 .param t1     = {tramp + 0.2u}
 .param tstop  = {t1 + (clocks + 0.3) * tclk}
-.param tmax   = {tclk / 25}
+.param tmax   = {1 / (10.24meg * 25)}
 .csparam tclk  = {tclk}
 .csparam t1    = {t1}
 .csparam tstop = {tstop}
@@ -43,10 +46,10 @@ rrefn  refns refn  20
 vspeed speeds 0    pwl(0 0 {tramp} {speed * vdd})
 rspeed speeds speed 1k
 
-* half-scale input, +0.6 V differential at vfs = 1.2 V
-vinp   inps  0     pwl(0 0 {tramp} {vcm + vfs / 4})
+* DC input
+vinp   inps  0     pwl(0 0 {tramp} {vcm + xin / 2})
 rinp   inps  inp   200
-vinn   inns  0     pwl(0 0 {tramp} {vcm - vfs / 4})
+vinn   inns  0     pwl(0 0 {tramp} {vcm - xin / 2})
 rinn   inns  inn   200
 
 * clock, clock 1 rises at t1

@@ -1,17 +1,24 @@
-First integrator input-referred noise, static configuration
+First integrator input-referred noise, integration phase
 * ----------------------------------------------------------------------------
-* noise.sp    integ1 noise, 20 Hz to 20 kHz, input referred
+* noise.sp    integ1 noise referred to the cut at OTA1's input gates
 * ----------------------------------------------------------------------------
-* Schematic .noise of a clocked circuit frozen in one state, so density_nv is
-* a static-configuration estimate. Cs1 joins the input to the virtual ground
-* (input switches and p2e closed, p1e and the DAC open), and the sampled
-* kT/C noise of the real circuit is not part of it.
+* Run by scripts/noise.tcl, which puts the corner header and the netlist
+* with integ1 flattened and cut (vgp and vgn) after the title line. The
+* noise figures are static .noise estimates of a clocked circuit frozen in
+* one phase, and leave out the sampled kT/C noise of the clocked circuit.
 
 .include spice/integ2.spice
 
 .param fs       = {speed > 0.5 ? 10.24meg : 2.56meg}
-.param crefresh = 300f
-.param rrefresh = {1 / (2 * fs * crefresh)}
+.param crefresh = 600f
+.param rrefresh = {1 / (fs * crefresh)}
+.csparam vsup   = {vdd}
+
+* Cut sources in series with the gates, 1 V differential for the AC runs
+.param cut_vgp_dc = 0
+.param cut_vgn_dc = 0
+.param cut_vgp_ac = 0.5
+.param cut_vgn_ac = -0.5
 
 * -------------------------------------------------- supply and references ---
 vsup   vdd    0      {vdd}
@@ -25,45 +32,46 @@ rrefp  refps  refp   20 noisy=0
 vrefn  refns  0      {vcm - vfs / 2}
 rrefn  refns  refn   20 noisy=0
 
-* Differential input of unit AC amplitude, split by noiseless sources
-vx     xd     0      dc 0 ac 1
+* Differential input, split by noiseless sources, AC only in the hold state
+vx     xd     0      dc 0 ac 0
 exp    inps   vcm    xd 0  0.5
 exn    inns   vcm    xd 0 -0.5
 rinp   inps   inp    200 noisy=0
 rinn   inns   inn    200 noisy=0
 
-* ------------------------------------------------------------ static state ---
-vp1    p1s    0  {vdd}
-vp1b   p1bs   0  0
+* ---------------------------------------------------------- static phases ---
+* Integration phase p2 with y = +1: input switches and p1e open, p2e and
+* the dp pair of DAC switches closed, summer in reset. The hold state of
+* the earlier bench is set from .control.
+vp1    p1s    0  0
+vp1b   p1bs   0  {vdd}
 vp1e   p1es   0  0
-vp1eb  p1ebs  0  {vdd}
-vp2    p2s    0  0
-vp2b   p2bs   0  {vdd}
+vp2    p2s    0  {vdd}
 vp2e   p2es   0  {vdd}
-vp2eb  p2ebs  0  0
-vdp    dp     0  0
-vdpb   dpb    0  {vdd}
-vdn    dn     0  0
-vdnb   dnb    0  {vdd}
+vdp    dps    0  {vdd}
+vdpb   dpbs   0  0
+vdn    dns    0  0
+vdnb   dnbs   0  {vdd}
 rp1    p1s    p1    50 noisy=0
 rp1b   p1bs   p1b   50 noisy=0
 rp1e   p1es   p1e   50 noisy=0
-rp1eb  p1ebs  p1eb  50 noisy=0
 rp2    p2s    p2    50 noisy=0
-rp2b   p2bs   p2b   50 noisy=0
 rp2e   p2es   p2e   50 noisy=0
-rp2eb  p2ebs  p2eb  50 noisy=0
+rdp    dps    dp    50 noisy=0
+rdpb   dpbs   dpb   50 noisy=0
+rdn    dns    dn    50 noisy=0
+rdnb   dnbs   dnb   50 noisy=0
 
 * -------------------------------------------------------- integ1 and loads ---
 xdut vdd 0 ibias nbias speed inp inn vcm refp refn v1p v1n
-+    p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb integ1
-xi2  vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
-xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 p2b summer
++    p1 p1b p1e p2 p2e dp dpb dn dnb integ1
+xi2  vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p2 p2e integ2
+xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 summer
 
 * ---------------------------------------------------- bench-only DC paths ---
-* Noiseless paths for the nodes that see only capacitors and gates, as in
-* the ota1 testbench: 1 Tohm across each Ci and at the summer top plates,
-* and the averaged refresh banks acting on the output common mode alone.
+* Noiseless paths for the nodes that see only capacitors and gates: 1 Tohm
+* across each Ci and at the summer top plates, and the averaged refresh
+* banks acting on the output common mode alone, as in the ota1 testbench.
 rdcp    xdut.vgp  v1p   1e12 noisy=0
 rdcn    xdut.vgn  v1n   1e12 noisy=0
 rdc2p   xi2.vgp   v2p   1e12 noisy=0
@@ -75,62 +83,74 @@ rstandp refp_a    xdut.cmctl {rrefresh / 2} noisy=0
 bref2p  refp_b    0 v = (v(v2p) + v(v2n)) / 2 + v(xi2.cmref) - v(vcm)
 rstand2 refp_b    xi2.cmctl  {rrefresh / 2} noisy=0
 
+* Holding capacitors, 1 aF except in the Cp test, where 1 F holds each
+* virtual ground so that the gate side sees exactly the cut source
+choldp  xdut.vgp  0     1e-18
+choldn  xdut.vgn  0     1e-18
+
 .control
 set num_threads=1
-set failed = 0
+set wr_singlescale
+set wr_vecnames
+set sweep = ( dec 20 20 2g )
 
-* ------------------------------------------------------ operating point ---
-op
-let cp_pf = @n.xdut.xota.xm1.nsg13_hv_pmos[cgg] * 1e12
-echo "cp_pf = $&cp_pf"
+* --------------------------------------------------- integration phase ---
+ac $sweep
+let gain = mag(v(v1p) - v(v1n))
+wrdata cut_ac.txt gain
+noise v(v1p, v1n) v.xdut.vcut_vgp $sweep
+setplot previous
+wrdata cut_noise.txt onoise_spectrum
 
-* ----------------------------------------------------- x to v1 gain check ---
-* Cs1/Ci1 is 0.5 by construction (6 and 12 equal units). Held in this
-* state, the integrator is a capacitive inverting amplifier, so the gain
-* must be -Cs1/Ci1.
-ac lin 3 100 10k
-let gain = real(v(v1p) - v(v1n))
-let gain_1k = gain[1]
-echo "x_to_v1_gain = $&gain_1k"
-if abs(gain_1k / (-0.5) - 1) > 0.05
-  echo "ERROR: the x to v1 gain is more than 5 % from -Cs1/Ci1"
-  set failed = 1
-end
+* ---------------------------------------------------------------- Cp test ---
+alter choldp = 1
+alter choldn = 1
+ac $sweep
+let f = real(frequency)
+let cp = imag(-i(v.xdut.vcut_vgp) / v(xdut.vgp_gate)) / (2 * pi * f)
+let cpn = imag(-i(v.xdut.vcut_vgn) / v(xdut.vgn_gate)) / (2 * pi * f)
+wrdata cp_ac.txt cp cpn
+alter choldp = 1e-18
+alter choldn = 1e-18
 
-* ----------------------------------------------------------------- noise ---
-noise v(v1p, v1n) vx dec 20 20 20k 1
-let density = inoise_total / sqrt(19980)
-let density_nv_run = density * 1e9
-set density_value = "$&density_nv_run"
-echo "density_with_paths_nv = $&density_nv_run"
-if inoise_total <= 0
-  echo "ERROR: the integrated noise is not positive"
-  set failed = 1
-end
-
-* The 1 Tohm paths are raised a thousandfold and the noise taken again. A
-* change shows that they load or add noise.
+* ---------------------------------------------------- DC paths raised ---
+* The 1 Tohm paths are raised a thousandfold for a second pass, which must
+* give the same figure.
 alter rdcp = 1e15
 alter rdcn = 1e15
 alter rdc2p = 1e15
 alter rdc2n = 1e15
 alter rdcsp = 1e15
 alter rdcsn = 1e15
-noise v(v1p, v1n) vx dec 20 20 20k 1
-let density_open = inoise_total / sqrt(19980) * 1e9
-let path_part = 100 * abs(density_open / $density_value - 1)
-echo "density_without_paths_nv = $&density_open"
-echo "dc_path_change_pct = $&path_part"
-if path_part > 0.1
-  echo "ERROR: the bench-only DC paths change the noise"
-  set failed = 1
-end
+ac $sweep
+let gain = mag(v(v1p) - v(v1n))
+wrdata open_ac.txt gain
+noise v(v1p, v1n) v.xdut.vcut_vgp $sweep
+setplot previous
+wrdata open_noise.txt onoise_spectrum
+alter rdcp = 1e12
+alter rdcn = 1e12
+alter rdc2p = 1e12
+alter rdc2n = 1e12
+alter rdcsp = 1e12
+alter rdcsn = 1e12
 
-* ---------------------------------------------------------------- figures ---
-if $failed = 0
-  echo "density_nv = $density_value"
-else
-  echo "ERROR: noise figure withheld"
-end
+* ------------------------------------------------------------ hold state ---
+* The earlier bench's state, referred to the modulator input x: input
+* switches and p2e closed, p1e and the DAC open, summer sampling
+alter vp1 dc = $&vsup
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vdp dc = 0
+alter vdpb dc = $&vsup
+alter vx ac = 1
+alter v.xdut.vcut_vgp ac = 0
+alter v.xdut.vcut_vgn ac = 0
+ac $sweep
+let gain = mag(v(v1p) - v(v1n))
+wrdata hold_ac.txt gain
+noise v(v1p, v1n) vx $sweep
+setplot previous
+wrdata hold_noise.txt onoise_spectrum
 .endc
 .end

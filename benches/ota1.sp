@@ -19,14 +19,15 @@ OTA1 loop gain, phase margins, slew and operating point in the hold phase
 .param tstep    = {t1 + nstep * tclk}
 .param tstop    = {tstep + 1.5 * tclk}
 .param tmax     = {tclk / 50}
-.param crefresh = 300f
-.param rrefresh = {1 / (2 * fs * crefresh)}
+.param crefresh = 600f
+.param rrefresh = {1 / (fs * crefresh)}
 .csparam tclk   = {tclk}
 .csparam t1     = {t1}
 .csparam tstep  = {tstep}
 .csparam tstop  = {tstop}
 .csparam tmax   = {tmax}
 .csparam gap    = {gap}
+.csparam lead   = {lead}
 
 * -------------------------------------------------- supply and references ---
 * Each source holds its DC value for .op and .ac and ramps in the transient.
@@ -56,11 +57,8 @@ rinn   inns   inn    200
 vp1    p1s    0  dc {vdd} pulse(0 {vdd} {t1}                    1n 1n {high1}  {tclk})
 vp1b   p1bs   0  dc 0     pulse({vdd} 0 {t1}                    1n 1n {high1}  {tclk})
 vp1e   p1es   0  dc {vdd} pulse(0 {vdd} {t1}                    1n 1n {high1e} {tclk})
-vp1eb  p1ebs  0  dc 0     pulse({vdd} 0 {t1}                    1n 1n {high1e} {tclk})
 vp2    p2s    0  dc 0     pulse(0 {vdd} {t1 + tclk / 2}         1n 1n {high1}  {tclk})
-vp2b   p2bs   0  dc {vdd} pulse({vdd} 0 {t1 + tclk / 2}         1n 1n {high1}  {tclk})
 vp2e   p2es   0  dc 0     pulse(0 {vdd} {t1 + tclk / 2}         1n 1n {high1e} {tclk})
-vp2eb  p2ebs  0  dc {vdd} pulse({vdd} 0 {t1 + tclk / 2}         1n 1n {high1e} {tclk})
 vdp    dps    0  dc 0     pulse(0 {vdd} {tstep + tclk / 2}      1n 1n {high1}  {2 * tstop})
 vdpb   dpbs   0  dc {vdd} pulse({vdd} 0 {tstep + tclk / 2}      1n 1n {high1}  {2 * tstop})
 vdn    dn     0  0
@@ -68,20 +66,17 @@ vdnb   dnbs   0  dc {vdd} pwl(0 0 {tramp} {vdd})
 rp1    p1s    p1    50
 rp1b   p1bs   p1b   50
 rp1e   p1es   p1e   50
-rp1eb  p1ebs  p1eb  50
 rp2    p2s    p2    50
-rp2b   p2bs   p2b   50
 rp2e   p2es   p2e   50
-rp2eb  p2ebs  p2eb  50
 rdp    dps    dp    50
 rdpb   dpbs   dpb   50
 rdnb   dnbs   dnb   50
 
 * ------------------------------------------------------------------ integ1 ---
 xdut vdd 0 ibias nbias speed inp inn vcm refp refn v1p v1n
-+    p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb integ1
-xi2  vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
-xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 p2b summer
++    p1 p1b p1e p2 p2e dp dpb dn dnb integ1
+xi2  vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p2 p2e integ2
+xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 summer
 
 * ------------------------------------------------------- integ1, loop open ---
 * A second integ1 is assembled from its own network and ota1, with a probe
@@ -89,10 +84,10 @@ xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 p2b summer
 * connection between them. It carries the same loads and its own bias.
 iopen  vdd    ibiaso dc 10u pwl(0 0 {tramp} 10u)
 xneto  vdd 0 inp inn vcm refp refn v1po v1no gatep_net gaten_net cmctl_net cmrefo
-+      p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb integ1_network
++      p1 p1b p1e p2 p2e dp dpb dn dnb integ1_network
 xotao  vdd 0 ibiaso nbiaso speed gaten gatep v1po v1no cmctl cmrefo ota1
-xi2o   vdd 0 nbiaso speed v1po v1no vcm v2po v2no p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
-xsumo  vdd 0 inp inn v1po v1no v2po v2no vcm sumpo sumno p1 p1b p2 p2b summer
+xi2o   vdd 0 nbiaso speed v1po v1no vcm v2po v2no p1 p1b p1e p2 p2e integ2
+xsumo  vdd 0 inp inn v1po v1no v2po v2no vcm sumpo sumno p1 p1b p2 summer
 
 vprobep gatep gatep_net dc 0 ac 0
 vproben gaten gaten_net dc 0 ac 0
@@ -103,11 +98,11 @@ iprobec 0     cmctl     dc 0 ac 0
 
 * ---------------------------------------------------- bench-only DC paths ---
 * The virtual grounds and the summer top plates see only capacitors and
-* gates in a frozen phase. The refresh banks are replaced by their average,
-* 1/(2 fs Cr) a side carrying the refresh voltage, for .op and .ac only.
+* gates in a frozen phase. Each refresh bank is replaced by its average,
+* 1/(fs Cr) a side carrying the refresh voltage, for .op and .ac only.
 * The stand-in senses the output common mode without loading the outputs,
-* because the banks draw differential charge only while a phase settles and
-* leave the settled integrator state, and so the gain, untouched.
+* because a bank draws differential charge only while a phase settles and
+* leaves the settled integrator state, and so the gain, untouched.
 * A current of swing / 1 Tohm into each virtual ground moves the outputs
 * by the full swing at the operating point. Zero except in the swing check.
 iswingp 0 xdut.vgp dc 0
@@ -298,7 +293,9 @@ tran $&tmax $&tstop 0 $&tmax uic
 let cm = (v(v1p) + v(v1n)) / 2
 let dm = v(v1p) - v(v1n)
 let high1 = tclk / 2 - gap - 2n
-let t_cm = tstep - tclk + high1
+* The common mode is read 2 ns before p1e falls. Once p1e falls, integ2's
+* top-plate switches kick v1 by several mV for a few ns.
+let t_cm = tstep - tclk + high1 - lead - 1n
 let t_early = t_cm - 10 * tclk
 let cm_tran = -1e3
 let cm_early = 1e3

@@ -19,8 +19,8 @@ OTA2 loop gain, phase margins, slew and operating point in the hold phase
 .param tstep    = {t1 + nstep * tclk}
 .param tstop    = {tstep + 1.5 * tclk}
 .param tmax     = {tclk / 50}
-.param crefresh = 300f
-.param rrefresh = {1 / (2 * fs * crefresh)}
+.param crefresh = 600f
+.param rrefresh = {1 / (fs * crefresh)}
 .csparam tclk   = {tclk}
 .csparam t1     = {t1}
 .csparam tstep  = {tstep}
@@ -62,32 +62,26 @@ rv1n   v1ns   v1n    200
 vp1    p1s    0  dc {vdd} pulse(0 {vdd} {t1}                    1n 1n {high1}  {tclk})
 vp1b   p1bs   0  dc 0     pulse({vdd} 0 {t1}                    1n 1n {high1}  {tclk})
 vp1e   p1es   0  dc {vdd} pulse(0 {vdd} {t1}                    1n 1n {high1e} {tclk})
-vp1eb  p1ebs  0  dc 0     pulse({vdd} 0 {t1}                    1n 1n {high1e} {tclk})
 vp2    p2s    0  dc 0     pulse(0 {vdd} {t1 + tclk / 2}         1n 1n {high1}  {tclk})
-vp2b   p2bs   0  dc {vdd} pulse({vdd} 0 {t1 + tclk / 2}         1n 1n {high1}  {tclk})
 vp2e   p2es   0  dc 0     pulse(0 {vdd} {t1 + tclk / 2}         1n 1n {high1e} {tclk})
-vp2eb  p2ebs  0  dc {vdd} pulse({vdd} 0 {t1 + tclk / 2}         1n 1n {high1e} {tclk})
 rp1    p1s    p1    50
 rp1b   p1bs   p1b   50
 rp1e   p1es   p1e   50
-rp1eb  p1ebs  p1eb  50
 rp2    p2s    p2    50
-rp2b   p2bs   p2b   50
 rp2e   p2es   p2e   50
-rp2eb  p2ebs  p2eb  50
 
 * ------------------------------------------------------------------ integ2 ---
-xdut vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
-xsum vdd 0 xp xn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 p2b summer
+xdut vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p2 p2e integ2
+xsum vdd 0 xp xn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 summer
 
 * ------------------------------------------------------- integ2, loop open ---
 * A second integ2 is assembled from its own network and ota2, with a probe
 * (a series source and a shunt current source, both zero at DC) in each
 * connection between them. It carries the same load and its own bias.
 xneto  vdd 0 v1p v1n vcm v2po v2no gatep_net gaten_net cmctl_net cmrefo
-+      p1 p1b p1e p1eb p2 p2b p2e p2eb integ2_network
++      p1 p1b p1e p2 p2e integ2_network
 xotao  vdd 0 nbiaso gaten gatep v2po v2no cmctl cmrefo ota2
-xsumo  vdd 0 xp xn v1p v1n v2po v2no vcm sumpo sumno p1 p1b p2 p2b summer
+xsumo  vdd 0 xp xn v1p v1n v2po v2no vcm sumpo sumno p1 p1b p2 summer
 
 vprobep gatep gatep_net dc 0 ac 0
 vproben gaten gaten_net dc 0 ac 0
@@ -98,11 +92,11 @@ iprobec 0     cmctl     dc 0 ac 0
 
 * ---------------------------------------------------- bench-only DC paths ---
 * The virtual grounds and the summer top plates see only capacitors and
-* gates in a frozen phase. The refresh banks are replaced by their average,
-* 1/(2 fs Cr) a side carrying the refresh voltage, for .op and .ac only.
+* gates in a frozen phase. Each refresh bank is replaced by its average,
+* 1/(fs Cr) a side carrying the refresh voltage, for .op and .ac only.
 * The stand-in senses the output common mode without loading the outputs,
-* because the banks draw differential charge only while a phase settles and
-* leave the settled integrator state, and so the gain, untouched.
+* because a bank draws differential charge only while a phase settles and
+* leaves the settled integrator state, and so the gain, untouched.
 * A current of swing / 1 Tohm into each virtual ground moves the outputs
 * by the full swing at the operating point. Zero except in the swing check.
 iswingp 0 xdut.vgp dc 0

@@ -4,6 +4,7 @@ Shavix modulator start-up from the supply ramp
 * ----------------------------------------------------------------------------
 
 .param clocks = 64
+.param xin    = {vfs / 2}
 .include benches/modulator.inc
 
 .control
@@ -11,14 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
-tran $&tmax $&tstop 0 $&tmax
-
-* A transient that stops early (timestep too small) prints no figure.
-let tend = time[length(time) - 1]
-if tend < tstop * 0.9999
-  echo "transient stopped at $&tend s"
-  quit 1
-end
+.endc
+.include benches/modulator.ctl
+.control
 
 * integrator outputs and the common-mode reference
 let v1p = v(xdut.v1p)

@@ -162,5 +162,266 @@ In the CI run of the dc bench, 3 of the 18 mismatch runs (tt listening
 sample 1, fast audio samples 2 and 3) stopped with "timestep too small"
 before clock 288, at 13.3, 18.5 and 24.4 us, even at trtol = 2. The nominal
 runs and the other 15 samples finished with mean errors of 0 to 0.0078. The
-cause is the same as in note 1.4 and is not found yet, so the row stays
-pending.
+cause is the same as in note 1.4. Notes 1.27 to 1.29 trace it and record
+the changes made.
+
+1.17 Refresh bank switched across the outputs in p2
+---------------------------------------------------
+
+The common-mode feedback was cut to one refresh bank of 600 fF a side, first
+refreshed in p1 and placed across the outputs and cmctl in p2. The clocked
+common mode then sat 9 and 17 mV (ota1) and 20 and 28 mV (ota2) above its
+.op value at tt, in the audio and listening modes. At the end of p2 the
+cmctl switch leaves its channel charge on cmctl, which holds only the sense
+capacitors and the OTA gates through the hold phase. The bank is now
+refreshed in p2 and placed across in p1, so the hold phase is corrected with
+the bank in place, and ota2's clocked common mode is 1.7 to 3.8 mV below its
+.op value over the corners and modes.
+
+1.18 ota1 common mode read inside the p1e kick
+----------------------------------------------
+
+With the single bank, the ota1 bench withholds its figures at every corner
+and mode, because its clocked common mode reads 5.1 to 7.3 mV below the .op
+value. The bench reads it at the end of p1, 0 to 1 ns after p1e falls. As p1e
+falls, integ2's top-plate switches push their channel charge through Cs2
+into v1, and the common mode of v1 dips by 5.8 to 8.4 mV for a few ns. With
+those two switches made ideal in a copy of the bench, the reading was
+-0.7 mV at tt. Read 3 ns earlier in a copy of the bench, the common mode is
+within 0.5 to 1.4 mV of the .op value at every corner and mode. The network
+with two banks read there gave up to 7.0 mV (fast, listening), which the
+kick had offset. The bench now reads the common mode 2 ns before p1e falls.
+1.19 Cut-source gain without Cp
+-------------------------------
+
+The integration-phase noise bench was planned with a sanity check that the
+low-frequency gain from the cut source to v1 lies within 5 % of
+(Cs1 + Ci1 + Cp)/Ci1, 1.92 with Cp = 2.53 pF. The first cut read 1.509 at
+tt. The gate capacitance sits on the gate side of the cut source, and the
+loop holds that side near zero volts, so Cp carries no charge and the gain
+is (Cs1 + Ci1)/Ci1 plus the wiring at the virtual ground. The check now
+compares the gain with (Cs1 + Ci1)/Ci1 = 1.5, within 5 %.
+
+The same fact makes the figure referred to the cut larger than the noise of
+the amplifier referred to its intrinsic gates. A differential current
+injected across M1 and M2 of the final schematic and divided by gm (device
+probes of the hierarchical netlist) gives a static gain of 2.14 at tt and
+2.21 at the fast corner, against 1.51 from the cut. In the clocked
+integrator a slow gate noise reaches the modulator input with unity gain on
+either side of Cp, because the charge on Cp changes only with the noise
+itself. The cut-referred figure therefore overstates the amplifier's own
+in-band noise by 1.42 at tt and 1.46 at the fast corner in the final
+schematic, and by about 1.23 in the first cut.
+
+1.20 Cp read at the wrong gate voltage
+--------------------------------------
+
+Cp was first read as the current into the gate side over the gate voltage
+in the integration phase itself. The loop holds that voltage near zero, so
+the ratio was dominated by the folding-node motion and read 24.8 pF at
+20 Hz and 2.5 pF at 2 MHz. The Cp test now holds each virtual ground with a
+bench-only 1 F capacitor, which is 1 aF in every other run, so that the gate
+side sees exactly the cut source. The first cut then reads 2.53 pF, flat
+within 1 % from 0.6 to 60 MHz, and the bench takes it at 1 MHz. It includes
+the Miller part of the gate-drain capacitance, so it is larger than the
+device cgg that the ota1 testbench prints (1.70 pF in the first cut).
+
+1.21 Noise bandwidth integral without a limit
+---------------------------------------------
+
+Above about 150 MHz the gain from the cut source to v1 levels off near 0.62,
+40 % of its low-frequency value, because the cut source drives the gate
+capacitance against the on-resistance of the p2 switches. The integral of
+the squared gain over its low-frequency value grew from 104 MHz (up to the
+gain minimum at 350 MHz) to 230 MHz (up to 1 GHz). The bench prints the
+noise bandwidth of the single pole with the same -3 dB frequency, pi/2 times
+that frequency, 68.5 MHz at tt in the first cut.
+
+1.22 ngspice refers .noise to one source at unit amplitude
+----------------------------------------------------------
+
+The cut is two sources, driven at +0.5 V and -0.5 V for the differential AC
+runs. A test circuit showed that ngspice refers .noise to the named input
+source alone at 1 V and ignores the AC values of every source. The bench
+therefore forms the input-referred density itself, as the output noise
+density over the differential gain of an AC run at the same frequencies.
+The two analyses do not place their points alike (22.440 and 22.457 Hz for
+the second point of a sweep from 20 Hz to 1 GHz at 20 points a decade), so
+the sweep spans exactly eight decades and the gain is interpolated on a
+log-log scale at the noise frequencies.
+
+1.23 Bias lines too slow after the current sources were lengthened
+------------------------------------------------------------------
+
+With the folding sinks at 10 um and the vbp mirror at 5 um, each still fed
+by a 10 uA reference, the ota1 testbench's clocked common mode at the slow
+corner stood 0.77 V (MF1 and MF2 at 8 um and the same W/L) and 0.85 V (MF1
+and MF2 at one eighth of the sink) from the operating point after 30 clocks,
+and was still moving. cmref and vbp then carry about 25 and 30 pF, charged
+through diodes that carry 10 uA. The vbp diode and the cmref replica now
+carry 40 uA (four times wider), and the clocked common mode is within
+3.0 mV of the operating point at the slow corner. MF1 and MF2 carry one
+eighth of the sink at about the gate area of the first cut (33.75 um by
+6 um), because lengthening them at the same W/L quadruples the capacitance
+of cmctl. Their smaller current then lowers their noise.
+
+1.24 First-integrator noise after three attempts
+------------------------------------------------
+
+The folding sinks, the top PMOS sources and the common-mode devices were
+lengthened first and the input pair sized last, as planned. Each attempt
+was run through the noise testbench on the schematic (integration phase,
+referred to the cut at OTA1's input gates, audio mode). The figures in
+nV/rtHz are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 9 9 9 27
+
+   * - Attempt
+     - tt
+     - slow
+     - fast
+     - Slow-corner slew rate (ota1 testbench)
+   * - First cut
+     - 28.6
+     - 25.9
+     - 32.6
+     - 40.3 V/us
+   * - 1: MN1 and MN2 at 10 um, MP1 and MP2 with the vbp mirror at 5 um,
+       MF1 and MF2 at one eighth of the sink, references at 40 uA
+     - 22.3
+     - 20.5
+     - 25.3
+     - 40.4 V/us
+   * - 2: as 1, input pair 3200 um by 0.45 um (kept)
+     - 18.6
+     - 16.8
+     - 21.8
+     - 41.8 V/us
+   * - 3: as 1, input pair 4000 um by 0.45 um
+     - 18.1
+     - 16.2
+     - 21.5
+     - 39.3 V/us
+
+The row is met at tt and slow and missed at the fast corner. At the fast
+corner in attempt 2 the input pair's 1/f noise gives 17.8 nV/rtHz of the
+21.8, the current sources 9.6, the switches 7.6 (mostly the leakage shot
+noise of their junctions at the virtual grounds) and the amplifier's
+thermal noise 4.7. The pair's figure no longer falls with its area, because
+the cut-referred figure carries the factor 1 + Cp/(Cs1 + Ci1) of note 1.19.
+From 1440 to 2880 um^2 of gate per device the pair's figure fell by only
+10 %, and the whole figure has a shallow minimum of 21.5 near 1800 um^2,
+which costs slew rate. Ten percent more current in the tail, the sinks and
+the cascodes moved the fast-corner figure by less than 0.2 %.
+
+Attempt 2 is kept. Over the three corners and both modes its ota1 rows read
+at least 81.4 dB of gain, 71.0 degrees of phase margin and 79.6 degrees of
+common-mode phase margin, and it draws 4.53 mW in the audio mode at tt.
+Referred to the intrinsic gates, its amplifier noise would be about
+14 nV/rtHz at the fast corner, but the row is defined at the cut and stays
+unmet there.
+
+1.25 Referral gain set by one bit of the window
+-----------------------------------------------
+
+The first full referral run at tt read bitstream means of 0.25781 with
+0.3 V at the cut and 0.24219 with 0.3 V at the input, a ratio of 1.0645
+against the 5 % of the row. Each mean is one bit of 256 away from 0.25, and
+one bit is 3.1 % of the mean. The first integrator's state at the two ends
+of the window decides that bit: the ideal loop at 0.3 V reads 0.2578 or
+0.2422 over clocks 33 to 288 depending only on its starting state. Because
+v1[n+1] = v1[n] + (x - y vfs)/2, the referral bench now adds
+2 (v1 after clock 288 - v1 before clock 33)/(256 vfs) to each mean, read in
+the middle of p1, which gives the equivalent input exactly for the ideal
+loop. A 64-clock trial then read a raw ratio of 1.67 and a corrected gain
+of 1.013, and the full run at tt, with the same raw means as before, reads
+1.011. The raw means and their ratio are printed beside the gain.
+
+1.26 Modulator transients that stop with the new ota1
+-----------------------------------------------------
+
+With the kept ota1 (note 1.24), two of the eight whole-modulator runs made
+for this change stopped with "timestep too small" at node vdd, the
+signature of the stops in note 1.16: the dc bench at tt in the listening
+mode at the rising clock edge of clock 85, and the start-up bench at the
+slow corner in the listening mode during the supply ramp (0.23 us). The
+same dc run with the first-cut ota1 finished (mean error 0, 1.14 mW). A
+copy of the start-up run with the maximum time step at tclk/100 in place of
+tclk/25 finished and read 6 clocks, and a copy of the dc run with the same
+step finished with a mean error of 0 and 1.19 mW. The stops are therefore in
+the solver, not in the circuit, and the harness now limits the step to
+3.9 ns in both modes (note 1.29).
+
+1.27 Transient stops traced to NaN after a Newton failure
+---------------------------------------------------------
+
+With ngspice's debug output (``set ngdebug``) each stopped transient shows
+every node voltage as NaN on the first retry after a failed Newton
+iteration, and on every shorter retry after it. ngspice evaluates OSDI
+models at its previous iterate, which after a failed attempt is that
+attempt's last one (read in ngspice's OSDI source, not tested further), so
+once one evaluation returns NaN no retry recovers and the step is cut to
+5e-21 s. The node named
+in "trouble with node" is only the first node of the list (vdd, or ibias when
+vdd was fed directly). The stops fell where a slow ramp of the clock
+generator crossed the next gate's threshold, 3.6 ns after clk fell in the
+first cut (the gap ramp, so p1e and platch switched together) and 6 to 7 ns
+after clk rose in later versions, after the step had grown to 0.2 to 0.8 ns
+on the ramp. None of the following removed them in short profiling runs: a
+1 mOhm or 5 Ohm supply resistor, 10 pF or 100 pF on vdd, a directly driven
+vdd, gmin, rshunt, itl4 = 30 and 100, abstol, vntol, chgtol, xmu, reltol
+1e-2 and 1e-4, the model's GIDL, impact-ionisation, gate-current and
+junction switches turned off in a local copy of the models, ideal capacitors
+in place of the cap_cmim cells, and 5 to 20 fF on the floating stack nodes.
+No DC bias of single transistors up to 1e6 V gave NaN. The device that first
+returns NaN was not found.
+
+1.28 Clock generator with slow ramps
+------------------------------------
+
+Each delay of the first clock generator was one weak inverter (0.5 um wide,
+0.7 to 1 um long) into a MIM capacitor, with edges of several ns. A version
+with falling ramps only (weak NMOS, strong PMOS reset) still stopped at
+clocks 1 to 23 at every corner. With the same capacitors driven by 2 um
+NMOS, so that the edges were near 1 ns, 60-clock runs finished at tt, slow
+and fast in both modes, but the gap fell to 0.9 ns at ff, 3.6 V, -20 C. Each
+delay is now a chain of three equal inverters (2 um NMOS, 5 um PMOS) into
+200 fF (lead) or 450 fF (gap), which gives a 2.56 ns gap and 1.26 ns lead
+there and a 5.6 ns dead time at ss, 3.0 V, 85 C, at the cost of 8 more
+transistors and 0.15 mW.
+
+1.29 Leaner network, more frequent stops
+----------------------------------------
+
+After the single refresh bank, the NMOS shorts and the merged top-plate
+switches (214 transistors in place of 264), the trapezoidal transient at the
+default trtol stopped in 11 of 12 runs of 288 clocks at tt and slow, and the
+gear retry in 4 of 4 at slow. At trtol = 2, 60-clock runs finished at tt and
+slow in both modes with trapezoidal and with gear integration, trapezoidal
+in 1,650 to 2,100 Newton iterations a clock against 2,800 for gear. The
+modulator benches now run trapezoidal at trtol = 2 with KLU and a 3.9 ns
+step limit. In a full run of the dc and start-up benches at every corner
+with mismatch, 25 of 26 runs finished (12 to 16 minutes of wall time a dc
+run, eleven runs sharing eight cores) and one fast listening sample stopped
+at 23.5 us. A
+stopped run is not repeated with other settings, because signoff voids any
+run whose log carries an ngspice error, so such a sample stays open. In the CI run
+that followed, all 20 dc runs, the 6 start-up runs and both referral runs
+finished. The listening-mode stops of note 1.26 are covered by the same
+step limit.
+
+1.30 Pair shorts that let the common mode drift
+-----------------------------------------------
+
+integ2's bottom plates and the summer's bottom plates were reset by one NMOS
+between the two sides. Nothing then returned their common mode to vcm, and
+the channel charge of each short moved it a little every clock. After 100
+clocks ota2's virtual grounds sat 0.23 to 0.37 V above vcm and the
+comparator's inputs 0.25 to 0.39 V below it at the decision, over the three
+corners in the audio mode. Each bottom plate now goes to vcm through its own
+4 um NMOS (four more transistors). A 100-clock run at tt in the audio mode
+then reads ota2's virtual-ground common mode 22 mV above vcm and the summer
+top plates 21 mV below it at the decision, the same at clocks 30, 60 and 99,
+with 4.70 mW.

@@ -222,3 +222,175 @@ new simulations. The findings are listed below.
 The same review found the edge order, the sampling instants, the pair-shorting
 reset, the clock generator margins, the default-bit filter, start-up, the
 speed pin and overload sound at both crossings.
+
+3. Review of the first landing
+==============================
+
+The first transistor-level modulator was read as netlists and waveforms at
+tt, profiled in short runs and checked with one clocked experiment, and the
+revised architecture then went to one more reviewer with no part in it (V).
+The findings and what was done about each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - N1
+     - The noise bench referred OTA1's noise to the modulator input through
+       the hold-phase gain (Cs1 + Ci1 + Cp)/Cs1, about 3.6, and read
+       86 nV/rtHz at tt, while a slow voltage at OTA1's input reaches the
+       modulator input with unity gain in the clocked integrator.
+     - serious
+     - The noise bench is a command bench that cuts OTA1's input gate nets in
+       the netlist in force and takes .noise in the integration phase,
+       referred to a differential source at the cut. OTA1's current sources
+       were lengthened and its pair widened (design notes 1.19 to 1.26).
+     - ``noise_integ1`` at tt, slow and fast; ``referral`` at tt.
+   * - N2
+     - A 288-clock transient took 19 CPU minutes at tt and 42 at the slow
+       corner (3,000 Newton iterations a clock on 264 transistors), and CI
+       took 73 minutes on eight cores.
+     - serious
+     - 218 transistors in place of 264 (one refresh bank, NMOS resets,
+       merged switches, unused phase lines removed, with 8 more in the
+       clock generator), KLU in every transient, trapezoidal integration.
+       The target of 250,000 device evaluations a clock is not reached: the
+       robust setting takes 1,650 to 2,100 iterations a clock.
+     - CPU times of every bench and CI's wall time in the README;
+       ``ci_time`` in ``signoff/pending`` while over.
+   * - N3
+     - The transient stopped with "timestep too small" at 0.537 of a clock
+       period, in 3 of 18 mismatch runs.
+     - serious
+     - Traced to a NaN returned after a failed Newton iteration, from which
+       ngspice's retries do not recover. The clock generator's delays were
+       rebuilt with edges near 1 ns and the benches run trapezoidal at
+       trtol = 2 with a 3.9 ns step limit. The first failing device
+       evaluation is not found, and a sample that still stops stays open
+       (design notes 1.27 to 1.29).
+     - ``dc_tracking`` at every corner, 18 samples; ``startup`` and
+       ``referral``.
+   * - N4
+     - OTA1's slew rate at the slow corner, 40.3 V/us, was below the 45 V/us
+       of the budget, and not listed.
+     - minor
+     - The ota1 bench prints the slew rate at every corner and mode. In the
+       CI run it reads 44.4 V/us at the slow corner in the audio mode, still
+       short of 45 V/us; the step of 0.45 V a side slews in about 10 ns of
+       the 36 ns left of p2 at ss, 3.0 V, 85 C, and the bench's DAC step
+       settles within 0.1 %. The model's settling contribution is later
+       work.
+     - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``.
+   * - V1
+     - ``signoff extract`` writes integ1 flat, so benches that build their
+       own integ1 from the network and ota1 stay schematic and device
+       probes fail.
+     - serious
+     - The noise and referral benches read $SIGNOFF_NETLIST, flatten integ1
+       and cut the gate nets at the devices whose gates they are, with Cp
+       from an AC test at the cut. The ota1 bench still assembles its own
+       open-loop copy and is converted when the layout lands.
+     - ``tests/cutgates.test``; noise and referral benches. ota1 bench:
+       ``integ1_layout`` in ``signoff/pending``.
+   * - V2
+     - The CPU budget did not close, with the referral runs, the model's
+       decks and the extracted integ1 uncounted.
+     - serious
+     - Every transient is counted in the README's CPU table. The model and
+       the extraction are later work, and their runs are not counted yet.
+     - README CPU table; ``ci_time``.
+   * - V3
+     - Widening the pair to halve its 1/f noise power doubles Cp, lowers the
+       slew rate at the slow corner to about 32 V/us and needs more current
+       than the 5 mW row allows.
+     - serious
+     - The current sources were lengthened first and the pair was sized
+       last, within the slew rate and the power rows. The fast corner stays
+       over its limit after three recorded attempts.
+     - ``ota1`` slew rate at slow, ``power_audio``, ``noise_integ1``.
+   * - V4
+     - integ1 and its leaves hold ideal capacitors, which LVS refuses.
+     - serious
+     - Not done yet. It is part of drawing integ1.
+     - ``integ1_layout`` in ``signoff/pending``.
+   * - V5
+     - The 60 mV referral evidence bounds the gain only to about 25 %.
+     - minor
+     - A referral bench compares 0.3 V at the cut with 0.3 V at the input
+       over clocks 33 to 288 and judges the gain within 5 % of one.
+     - ``referral`` at tt.
+   * - V6
+     - The model would take OTA noise at its baseband density and reuse the
+       20 kHz average in the 4 kHz band.
+     - minor
+     - The noise bench prints the white density, the p2 noise bandwidth and
+       the 20 Hz to 4 kHz figure for the model. The model is later work.
+     - Noise bench figures; the model rows in ``signoff/pending``.
+
+4. Review of the changes in this landing
+========================================
+
+The clock generator, the single refresh bank, the NMOS switches, the new
+ota1 and the noise, referral and harness benches went to one more reviewer
+with no part in them (W). The reviewer ran short decks on copies of the
+project and worked the cases below. The clock generator with its real
+loads, the phase order, the switch resistances at the slow corner, the
+refresh bank, the cut netlist and the referral window were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - W1
+     - Every transistor noise source is a drain current, and in the clocked
+       integrator a drain current does not act like the cut source. At the
+       slow corner 10 mV at the cut moved v1 by b1 times 10 mV a clock, while
+       the drain current that the static bench counts as 10 mV moved it as
+       7.3 mV at the input would, a ratio of 1.38. The noise row may
+       therefore read 16 to 17 nV/rtHz at the fast corner on the input the
+       specification names, against the 21.6 printed.
+     - serious
+     - None in this landing. The row stays judged at the cut, as the plan
+       defines it, and stays unmet. A clocked referral of a current at the
+       folding nodes is listed.
+     - ``noise_current_referral`` in ``signoff/pending``.
+   * - W2
+     - The solver retry in the harness could not rescue a sample, because
+       signoff voids a run whose log carries "Timestep too small" anywhere.
+     - serious
+     - The retry was removed, so a stopped sample fails openly.
+     - ``dc_tracking`` and ``startup`` with mismatch.
+   * - W3
+     - integ2's pair short gave the bottom plates' common mode no return,
+       and its channel charge drove ota2's virtual-ground common mode 0.23
+       to 0.37 V above vcm after 100 clocks, which cut the worst saturation
+       margin at the slow corner from 504 to 205 mV.
+     - minor
+     - Each bottom plate is taken to vcm by its own NMOS in p2 (design note
+       1.30).
+     - 100-clock run at tt printing the common mode (design note 1.30).
+   * - W4
+     - The summer's pair shorts left the comparator's input common mode 0.25
+       to 0.39 V below vcm at the decision. No row failed: the slack at ss,
+       3.0 V, 85 C fell from 12.0 to 11.7 ns with the inputs 0.3 V low.
+     - minor
+     - As W3, each summer bottom plate is taken to vcm on p2d.
+     - 100-clock run at tt printing the common mode (design note 1.30).
+   * - W5
+     - The clock generator draws about 0.94 mW at tt against the 0.3 mW of
+       the plan's power table, mostly its 4.2 pF of chain capacitors, which
+       leaves 0.3 mW to the 5 mW row.
+     - minor
+     - None. The power row is met with that margin, and the gap chains
+       cannot shrink while the gap at ff, 3.6 V, -20 C is 2.4 ns against 2.
+     - ``power_audio``; clkgen ``power_uw``.

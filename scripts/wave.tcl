@@ -5,9 +5,10 @@
 namespace eval wave {}
 
 # wrdata table
-# Expects a header of vector names (wr_vecnames) over one time column
-# (wr_singlescale). Every row must parse and time must never decrease.
-proc wave::read {path} {
+# Expects a header of vector names (wr_vecnames) over one scale column
+# (wr_singlescale). Every row must parse. Time must never decrease, and a
+# frequency scale must rise.
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "$path: missing"
     }
@@ -19,8 +20,8 @@ proc wave::read {path} {
         error "$path: fewer than two samples"
     }
     set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: first column is not time"
+    if {[lindex $names 0] ne $scale} {
+        error "$path: first column is not $scale"
     }
     set width [llength $names]
     set rows {}
@@ -36,11 +37,14 @@ proc wave::read {path} {
                 error "$path:$number: not a number: $value"
             }
         }
-        set time [lindex $line 0]
-        if {$time < $last} {
+        set point [lindex $line 0]
+        if {$scale eq "time" && $point < $last} {
             error "$path:$number: time goes back"
         }
-        set last $time
+        if {$scale ne "time" && $point <= $last} {
+            error "$path:$number: $scale does not rise"
+        }
+        set last $point
         lappend rows $line
     }
     return [list $names $rows]

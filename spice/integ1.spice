@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 
 .subckt integ1 vdd vss ibias nbias speed inp inn vcm refp refn outp outn
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb
++ p1 p1b p1e p2 p2e dp dpb dn dnb
 xnetwork vdd vss inp inn vcm refp refn outp outn vgp vgn cmctl cmref
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb integ1_network
++ p1 p1b p1e p2 p2e dp dpb dn dnb integ1_network
 xota vdd vss ibias nbias speed vgn vgp outp outn cmctl cmref ota1
 .ends integ1
 
@@ -13,7 +13,7 @@ xota vdd vss ibias nbias speed vgn vgp outp outn cmctl cmref ota1
 * Everything around ota1 is kept in its own subcircuit, so a testbench can
 * open the loop between the network and the amplifier.
 .subckt integ1_network vdd vss inp inn vcm refp refn outp outn vgp vgn
-+ cmctl cmref p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb
++ cmctl cmref p1 p1b p1e p2 p2e dp dpb dn dnb
 
 * input sampling
 xsip p1 p1b inp bottomp vdd vss tgate
@@ -28,10 +28,8 @@ xdacnn dn dnb refp bottomn vdd vss tgate
 * top plates
 xtopp1  p1e topp vcm vss nswitch
 xtopn1  p1e topn vcm vss nswitch
-xtopp2a p2e topp vgp vss nswitch
-xtopp2b p2e topp vgp vss nswitch
-xtopn2a p2e topn vgn vss nswitch
-xtopn2b p2e topn vgn vss nswitch
+xtopp2  p2e topp vgp vss nswitch8
+xtopn2  p2e topn vgn vss nswitch8
 
 * Cs1, 3 pF a side
 xcsp0 topp bottomp cap_cmim w=18.2u l=18.2u
@@ -78,7 +76,7 @@ cbip outp vss 120f
 cbin outn vss 120f
 
 * common-mode feedback
-xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 p2b sccmfb
+xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 sccmfb
 
 * wire estimates
 cwbp bottomp vss 10f

@@ -5,23 +5,25 @@
 * speed is not used here, because ota2 is biased from the nbias line that
 * ota1 already scales with the mode.
 .subckt integ2 vdd vss nbias speed inp inn vcm outp outn
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb
++ p1 p1b p1e p2 p2e
 xnetwork vdd vss inp inn vcm outp outn vgp vgn cmctl cmref
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb integ2_network
++ p1 p1b p1e p2 p2e integ2_network
 xota vdd vss nbias vgn vgp outp outn cmctl cmref ota2
 .ends integ2
 
 * ------------------------------------------------------------ network ---
 .subckt integ2_network vdd vss inp inn vcm outp outn vgp vgn cmctl cmref
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb
++ p1 p1b p1e p2 p2e
 
 * input sampling
 xsip p1 p1b inp bottomp vdd vss tgate
 xsin p1 p1b inn bottomn vdd vss tgate
 
-* The bottom plates are shorted together in p2 instead of being taken to
-* vcm, which moves the same differential charge with one switch.
-xshort p2 p2b bottomp bottomn vdd vss tgate
+* bottom plates to vcm
+* A single short between the plates left ota2's input common mode 0.2 to
+* 0.4 V above vcm, because nothing else returns their common mode.
+xrstp p2 bottomp vcm vss nswitch
+xrstn p2 bottomn vcm vss nswitch
 
 * top plates
 xtopp1 p1e topp vcm vss nswitch
@@ -44,7 +46,7 @@ cbip outp vss 20f
 cbin outn vss 20f
 
 * common-mode feedback
-xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 p2b sccmfb
+xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 sccmfb
 
 * wire estimates
 cwbp bottomp vss 5f

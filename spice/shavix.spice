@@ -5,16 +5,16 @@
 .subckt shavix vdd vss inp inn vcm refp refn ibias clk speed dout
 
 * clocks
-xclk vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db platch clkgen
+xclk vdd vss clk p1 p1b p1e p2 p2e p2d platch clkgen
 
 * integrators
 xi1 vdd vss ibias nbias speed inp inn vcm refp refn v1p v1n
-+   p1 p1b p1e p1eb p2 p2b p2e p2eb dp dpb dn dnb integ1
++   p1 p1b p1e p2 p2e dp dpb dn dnb integ1
 xi2 vdd vss nbias speed v1p v1n vcm v2p v2n
-+   p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
++   p1 p1b p1e p2 p2e integ2
 
 * feedforward sum and quantizer
-xsum vdd vss inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2d p2db summer
+xsum vdd vss inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2d summer
 xcmp vdd vss sump sumn platch p2 p2d dp dpb dn dnb dout comparator
 
 * wire load estimates
@@ -23,13 +23,9 @@ xcmp vdd vss sump sumn platch p2 p2d dp dpb dn dnb dout comparator
 cw_p1    p1    vss 40f
 cw_p1b   p1b   vss 40f
 cw_p1e   p1e   vss 30f
-cw_p1eb  p1eb  vss 30f
 cw_p2    p2    vss 40f
-cw_p2b   p2b   vss 40f
 cw_p2e   p2e   vss 30f
-cw_p2eb  p2eb  vss 30f
 cw_p2d   p2d   vss 20f
-cw_p2db  p2db  vss 20f
 cw_dp    dp    vss 15f
 cw_dpb   dpb   vss 15f
 cw_dn    dn    vss 15f

@@ -16,43 +16,43 @@ C {opin.sym} -400 240 0 0 {name=p_outn lab=outn}
 C {ipin.sym} -400 270 0 0 {name=p_cmctl lab=cmctl}
 C {opin.sym} -400 300 0 0 {name=p_cmref lab=cmref}
 T {ota1.sch first integrator folded-cascode OTA with bias} -400 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT l=2u w=360u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT l=5u w=900u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l20 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l22 lab=vdd}
-T {450 uA tail, 45 units of the vbp reference} -20 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M1 l=0.6u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {450 uA tail, 45 units of the vbp reference, 5 um as the mirror} -20 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M1 l=0.45u w=3200u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 380 30 0 1 {name=l26 lab=foldn}
 C {lab_pin.sym} 340 0 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 380 0 0 1 {name=l28 lab=tail}
-T {gm near 3.6 mS, wide and short for low 1/f noise at this current} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M2 l=0.6u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm near 4.3 mS, gate area for 1/f noise set against Cp} 340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M2 l=0.45u w=3200u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 740 30 0 1 {name=l32 lab=foldp}
 C {lab_pin.sym} 700 0 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 740 0 0 1 {name=l34 lab=tail}
 T {matched to M1} 700 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MN1 l=4u w=135u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MN1 l=10u w=393.75u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l37 lab=foldn}
 C {lab_pin.sym} 1100 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l39 lab=cmref}
 C {lab_pin.sym} 1100 0 0 1 {name=l40 lab=vss}
-T {fixed three quarters of the 450 uA sink, 4 um and high overdrive for low noise} 1060 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2 l=4u w=135u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed seven eighths of the 450 uA sink, 10 um for low 1/f noise} 1060 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2 l=10u w=393.75u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l43 lab=foldp}
 C {lab_pin.sym} 1460 30 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l45 lab=cmref}
 C {lab_pin.sym} 1460 0 0 1 {name=l46 lab=vss}
 T {matched to MN1} 1420 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MF1 l=4u w=45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MF1 l=6u w=33.75u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l49 lab=foldn}
 C {lab_pin.sym} 1820 30 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l51 lab=cmctl}
 C {lab_pin.sym} 1820 0 0 1 {name=l52 lab=vss}
-T {common-mode control quarter, keeps the cmctl node small} 1780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MF2 l=4u w=45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {common-mode control eighth, gate area of the first cut so cmctl stays small} 1780 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MF2 l=6u w=33.75u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l55 lab=foldp}
 C {lab_pin.sym} 20 250 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l57 lab=cmctl}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 740 250 0 1 {name=l68 lab=foldp}
 C {lab_pin.sym} 700 220 0 0 {name=l69 lab=vbnc}
 C {lab_pin.sym} 740 220 0 1 {name=l70 lab=vss}
 T {matched to MC1} 700 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 220 0 0 {name=MP1 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 220 0 0 {name=MP1 l=5u w=450u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1100 250 0 1 {name=l74 lab=sourcen}
 C {lab_pin.sym} 1060 220 0 0 {name=l75 lab=vbp}
 C {lab_pin.sym} 1100 220 0 1 {name=l76 lab=vdd}
-T {225 uA, half the tail, 2 um for low noise} 1060 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 220 0 0 {name=MP2 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {225 uA, half the tail, 5 um for low 1/f noise} 1060 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 220 0 0 {name=MP2 l=5u w=450u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 190 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1460 250 0 1 {name=l80 lab=sourcep}
 C {lab_pin.sym} 1420 220 0 0 {name=l81 lab=vbp}
@@ -124,31 +124,31 @@ C {lab_pin.sym} 1820 470 0 1 {name=l122 lab=speedb}
 C {lab_pin.sym} 1780 440 0 0 {name=l123 lab=speed}
 C {lab_pin.sym} 1820 440 0 1 {name=l124 lab=vdd}
 T {speed inverter} 1780 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MB1 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l127 lab=vbp}
 C {lab_pin.sym} 20 690 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} -20 660 0 0 {name=l129 lab=ibias}
 C {lab_pin.sym} 20 660 0 1 {name=l130 lab=vss}
-T {10 uA into the vbp diode} -20 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40 uA into the vbp diode, so the wide mirrors settle in a few clocks} -20 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=MB2 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 380 690 0 1 {name=l134 lab=vbp}
 C {lab_pin.sym} 340 660 0 0 {name=l135 lab=vbp}
 C {lab_pin.sym} 380 660 0 1 {name=l136 lab=vdd}
-T {vbp diode, one tail unit} 340 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {vbp diode, four tail units} 340 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=MB3 l=5u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 740 690 0 1 {name=l140 lab=cmref}
 C {lab_pin.sym} 700 660 0 0 {name=l141 lab=vbp}
 C {lab_pin.sym} 740 660 0 1 {name=l142 lab=vdd}
-T {10 uA for the common-mode reference} 700 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=MB4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 uA for the common-mode reference} 700 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=MB4 l=10u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 630 0 1 {name=l145 lab=cmref}
 C {lab_pin.sym} 1100 690 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1060 660 0 0 {name=l147 lab=cmref}
 C {lab_pin.sym} 1100 660 0 1 {name=l148 lab=vss}
 T {replica of MN1 at the same density} 1060 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 660 0 0 {name=MB5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 660 0 0 {name=MB5 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 630 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 1460 690 0 1 {name=l152 lab=nbias}
 C {lab_pin.sym} 1420 660 0 0 {name=l153 lab=vbp}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1820 690 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1780 660 0 0 {name=l159 lab=nbias}
 C {lab_pin.sym} 1820 660 0 1 {name=l160 lab=vss}
 T {nbias diode for ota2, apart from the reference} 1780 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MB7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MB7 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 910 0 1 {name=l164 lab=vbnc}
 C {lab_pin.sym} -20 880 0 0 {name=l165 lab=vbp}

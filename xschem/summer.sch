@@ -18,10 +18,9 @@ C {iopin.sym} -400 300 0 0 {name=p_sumn lab=sumn}
 C {ipin.sym} -400 330 0 0 {name=p_p1 lab=p1}
 C {ipin.sym} -400 360 0 0 {name=p_p1b lab=p1b}
 C {ipin.sym} -400 390 0 0 {name=p_p2d lab=p2d}
-C {ipin.sym} -400 420 0 0 {name=p_p2db lab=p2db}
 T {summer.sch capacitive feedforward summer, weights 1 : 4 : 4} -400 -120 0 0 0.5 0.5 {}
-T {Bottom plates follow x, v1 and v2 in p1 and are shorted in pairs on p2d.} -400 510 0 0 0.25 0.25 {}
-T {The pair short keeps the reset at the input common mode without loading vcm.} -400 535 0 0 0.25 0.25 {}
+T {Bottom plates follow x, v1 and v2 in p1 and are taken to vcm on p2d.} -400 510 0 0 0.25 0.25 {}
+T {A pair short in their place left the comparator's input common mode 0.3 V below vcm.} -400 535 0 0 0.25 0.25 {}
 T {Top plates float in p1 and are reset to vcm on p2d, after the decision.} -400 560 0 0 0.25 0.25 {}
 C {tgate.sym} 0 0 0 0 {name=XSXP}
 C {lab_pin.sym} -80 10 0 0 {name=l26 lab=p1}
@@ -68,28 +67,37 @@ C {lab_pin.sym} 1880 10 0 1 {name=l66 lab=v2n}
 C {lab_pin.sym} 1880 30 0 1 {name=l67 lab=b2n}
 C {lab_pin.sym} 1880 50 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 1880 70 0 1 {name=l69 lab=vss}
-C {tgate.sym} 0 220 0 0 {name=XRX}
-C {lab_pin.sym} -80 230 0 0 {name=l71 lab=p2d}
-C {lab_pin.sym} -80 250 0 0 {name=l72 lab=p2db}
-C {lab_pin.sym} 80 230 0 1 {name=l73 lab=bxp}
-C {lab_pin.sym} 80 250 0 1 {name=l74 lab=bxn}
-C {lab_pin.sym} 80 270 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 80 290 0 1 {name=l76 lab=vss}
-T {bottom-plate pair shorts on p2d} -20 265 0 0 0.2 0.2 {}
-C {tgate.sym} 360 220 0 0 {name=XR1}
-C {lab_pin.sym} 280 230 0 0 {name=l79 lab=p2d}
-C {lab_pin.sym} 280 250 0 0 {name=l80 lab=p2db}
-C {lab_pin.sym} 440 230 0 1 {name=l81 lab=b1p}
-C {lab_pin.sym} 440 250 0 1 {name=l82 lab=b1n}
-C {lab_pin.sym} 440 270 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 440 290 0 1 {name=l84 lab=vss}
-C {tgate.sym} 720 220 0 0 {name=XR2}
-C {lab_pin.sym} 640 230 0 0 {name=l86 lab=p2d}
-C {lab_pin.sym} 640 250 0 0 {name=l87 lab=p2db}
-C {lab_pin.sym} 800 230 0 1 {name=l88 lab=b2p}
-C {lab_pin.sym} 800 250 0 1 {name=l89 lab=b2n}
-C {lab_pin.sym} 800 270 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 800 290 0 1 {name=l91 lab=vss}
+C {nswitch.sym} 0 220 0 0 {name=XRXP}
+C {lab_pin.sym} -80 230 0 0 {name=l901 lab=p2d}
+C {lab_pin.sym} 80 230 0 1 {name=l902 lab=bxp}
+C {lab_pin.sym} 80 250 0 1 {name=l903 lab=vcm}
+C {lab_pin.sym} 80 270 0 1 {name=l904 lab=vss}
+T {bottom plates to vcm on p2d, the NMOS source is vcm or the plate, 1 kOhm at ss 3.0 V} -20 265 0 0 0.2 0.2 {}
+C {nswitch.sym} 360 220 0 0 {name=XRXN}
+C {lab_pin.sym} 280 230 0 0 {name=l905 lab=p2d}
+C {lab_pin.sym} 440 230 0 1 {name=l906 lab=bxn}
+C {lab_pin.sym} 440 250 0 1 {name=l907 lab=vcm}
+C {lab_pin.sym} 440 270 0 1 {name=l908 lab=vss}
+C {nswitch.sym} 720 220 0 0 {name=XR1P}
+C {lab_pin.sym} 640 230 0 0 {name=l909 lab=p2d}
+C {lab_pin.sym} 800 230 0 1 {name=l910 lab=b1p}
+C {lab_pin.sym} 800 250 0 1 {name=l911 lab=vcm}
+C {lab_pin.sym} 800 270 0 1 {name=l912 lab=vss}
+C {nswitch.sym} 0 1320 0 0 {name=XR1N}
+C {lab_pin.sym} -80 1330 0 0 {name=l913 lab=p2d}
+C {lab_pin.sym} 80 1330 0 1 {name=l914 lab=b1n}
+C {lab_pin.sym} 80 1350 0 1 {name=l915 lab=vcm}
+C {lab_pin.sym} 80 1370 0 1 {name=l916 lab=vss}
+C {nswitch.sym} 360 1320 0 0 {name=XR2P}
+C {lab_pin.sym} 280 1330 0 0 {name=l917 lab=p2d}
+C {lab_pin.sym} 440 1330 0 1 {name=l918 lab=b2p}
+C {lab_pin.sym} 440 1350 0 1 {name=l919 lab=vcm}
+C {lab_pin.sym} 440 1370 0 1 {name=l920 lab=vss}
+C {nswitch.sym} 720 1320 0 0 {name=XR2N}
+C {lab_pin.sym} 640 1330 0 0 {name=l921 lab=p2d}
+C {lab_pin.sym} 800 1330 0 1 {name=l922 lab=b2n}
+C {lab_pin.sym} 800 1350 0 1 {name=l923 lab=vcm}
+C {lab_pin.sym} 800 1370 0 1 {name=l924 lab=vss}
 C {nswitch.sym} 1080 220 0 0 {name=XRTP}
 C {lab_pin.sym} 1000 230 0 0 {name=l93 lab=p2d}
 C {lab_pin.sym} 1160 230 0 1 {name=l94 lab=sump}

@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# command.tcl    run folder, deck and ngspice for command benches
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] cutgates.tcl]
+
+namespace eval command {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Sign-off settings of the run
+# Header, netlist and run folder must exist; the mode comes from the header
+# or from SIGNOFF_SPEED.
+proc command::environment {} {
+    global env
+    set result [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set result $key [file normalize $env($name)]
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $result $key]]} {
+            error "[dict get $result $key]: missing"
+        }
+    }
+    if {![file isdirectory [dict get $result dir]]} {
+        error "[dict get $result dir]: no such folder"
+    }
+    set chan [open [dict get $result header] r]
+    set header [::read $chan]
+    close $chan
+    if {[regexp -nocase -line {^\s*\.param\s+speed\s*=\s*(\S+)\s*$} $header -> speed]} {
+        dict set result extra {}
+    } elseif {[info exists env(SIGNOFF_SPEED)]} {
+        set speed $env(SIGNOFF_SPEED)
+        dict set result extra [list speed $speed]
+    } else {
+        error "the mode is neither in the header nor in SIGNOFF_SPEED"
+    }
+    if {![string is double -strict $speed]} {
+        error "speed is not a number: $speed"
+    }
+    dict set result speed $speed
+    dict set result options [regexp -all -inline -nocase -line {^\s*\.options?\s.*$} $header]
+    return $result
+}
+
+# ngspice start-up file of a run folder
+# The kit's OSDI models, and the project's root on the include path.
+proc command::spiceinit {dir} {
+    global env
+    variable root
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
+    set chan [open [file join $dir .spiceinit] w]
+    puts $chan "set num_threads=1"
+    puts $chan "set ng_nomodcheck"
+    puts $chan "set norefvalue"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $model.osdi]
+        if {![file readable $path]} {
+            close $chan
+            error "$path: missing"
+        }
+        puts $chan "osdi $path"
+    }
+    puts $chan "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $chan
+}
+
+# Run deck: the template's title, the corner, the cut netlist, then the rest
+proc command::deck {template path settings netlist {parameters {}}} {
+    if {![file readable $template]} {
+        error "$template: missing"
+    }
+    set chan [open $template r]
+    set lines [split [::read $chan] \n]
+    close $chan
+    set deck [list [lindex $lines 0] ".include [dict get $settings header]"]
+    dict for {name value} [dict merge [dict get $settings extra] $parameters] {
+        lappend deck ".param $name = $value"
+    }
+    lappend deck ".include $netlist" {*}[lrange $lines 1 end]
+    set chan [open $path w]
+    puts $chan [join $deck \n]
+    close $chan
+}
+
+# One ngspice run in its folder
+# Fails on a non-zero exit and on any error line, so that a run that
+# stopped early never yields figures.
+proc command::ngspice {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck, see $dir/$log"
+    }
+    check_log [file join $dir $log]
+}
+
+proc command::check_log {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    set errors [regexp -all -inline -line {^.*(?:Error|ERROR).*$} $text]
+    if {[llength $errors]} {
+        error "ngspice reported [lindex $errors 0] ($path)"
+    }
+    return $text
+}
+
+# Cut netlist of a run
+proc command::cut {settings nets} {
+    set output [file join [dict get $settings dir] integ1_cut.spice]
+    set cuts [cutgates::run [dict get $settings netlist] $output integ1 $nets]
+    return [list $output $cuts]
+}

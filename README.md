@@ -17,48 +17,60 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
           +-----|-----> [ summer  1 : 4 : 4 ] --> [ comparator ] --> dout
                 |                                      |
                 +-------------- dp/dn -----------------+
- clk, speed --> [ clkgen ] --> p1, p1e, p2, p2e, p2d, platch (and complements)
+ clk, speed --> [ clkgen ] --> p1, p1b, p1e, p2, p2e, p2d, platch
 ```
 
 ## 1. Results
 
-The figures below come from one run of `make test` (CI) on commit efd3d96,
-on 2026-12-22. Every figure is from a schematic simulation in ngspice, with
-estimated wire loads; no layout is extracted yet. Each gives the worst value
-over the corners run (tt, slow = ss 3.0 V -20 C, fast = ff 3.6 V 85 C) and
-both modes unless the row says otherwise. The small-signal figures come from
-a static hold-phase configuration and are estimates for a clocked circuit.
+The figures below come from one run of `.ci/run` (`make test`) on a clean
+clone of commit 0b7c442 with an empty HOME, on 2026-12-23, which took
+1,981 s on eight cores. Every figure is from a schematic simulation in
+ngspice with estimated wire loads; no layout is extracted yet. Each gives
+the worst value over the corners run (tt, slow = ss 3.0 V -20 C, fast =
+ff 3.6 V 85 C) and both modes unless the row says otherwise. The
+small-signal and noise figures come from static configurations and are
+estimates for a clocked circuit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| dc_tt, mean error at half scale (tt) | at most 0.02 | 0.0078 | tt audio (listening 0.0000) | met |
-| dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 in 15 of 18 runs | 3 runs stop early | unmet, pending |
-| power_audio | at most 5 mW | 4.31 mW | tt | met |
-| power_listen | at most 1.5 mW | 1.14 mW | tt | met |
-| startup | at most 32 clocks | 5 clocks | tt, slow and fast audio | met |
-| ota1_gain | at least 60 dB | 78.4 dB | fast listening | met |
-| ota1_pm | at least 60 deg | 75.8 deg | slow audio | met |
-| ota1_cm_pm | at least 60 deg | 85.6 deg | slow audio | met |
+| dc_tt, mean error at half scale (tt) | at most 0.02 | 0 | tt, both modes | met |
+| dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 | 18 of 18 runs finished | met |
+| power_audio | at most 5 mW | 4.69 mW | tt | met |
+| power_listen | at most 1.5 mW | 1.23 mW | tt | met |
+| startup | at most 32 clocks | 10 clocks | fast audio | met |
+| ota1_gain | at least 60 dB | 81.4 dB | fast listening | met |
+| ota1_pm | at least 60 deg | 71.3 deg | slow audio | met |
+| ota1_cm_pm | at least 60 deg | 80.0 deg | slow audio | met |
 | ota2_gain | at least 60 dB | 70.8 dB | slow listening | met |
-| ota2_pm | at least 60 deg | 90.3 deg | fast listening | met |
-| ota2_cm_pm | at least 60 deg | 78.8 deg | fast audio | met |
-| noise_integ1, .noise estimate | at most 20 nV/rtHz | 98.5 nV/rtHz | fast (tt 86.4) | unmet, pending |
+| ota2_pm | at least 60 deg | 96.3 deg | fast listening | met |
+| ota2_cm_pm | at least 60 deg | 75.5 deg | fast audio | met |
+| noise_integ1, .noise estimate | at most 20 nV/rtHz | 21.6 nV/rtHz | fast (tt 18.5, slow 16.8) | unmet, pending |
+| referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.010 | tt audio | met |
 | sndr_audio, sndr_listen, agree (model) | 86 dB, 80 dB, 0.02 | not built | | pending |
-| clkgen_gap | at least 2 ns | 2.84 ns | ff 3.6 V -20 C | met |
-| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 2.11 ns | ff 3.6 V -20 C | met |
-| clkgen_dead | at most 8 ns | 6.20 ns | ss 3.0 V 85 C | met |
-| comparator_slack_1mv, _100uv | at least 0 ns | 20.1 ns | ss 3.0 V 85 C | met |
+| clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | met |
+| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | met |
+| clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | met |
+| comparator_slack_1mv, _100uv | at least 0 ns | 11.8 ns | ss 3.0 V 85 C | met |
 | comparator_sign, comparator_overlap | 0 | 0 | every corner and ss 3.0 V 85 C | met |
 
-The same run printed these figures beside the rows: ota1 input-pair gate
-capacitance Cp of 1.70 pF in the audio mode, ota1 slew rate of 40.3 V/us at
-the slow corner in the audio mode (47.0 at tt), and a start-up kick of the
-output common mode within each phase of up to 190 mV at the slow corner.
-The start-up count reads the common mode at each clock edge.
+The same run printed these figures beside the rows. The noise bench read a
+white density of 5.1 nV/rtHz, a p2 noise bandwidth of 75 MHz, 37 nV/rtHz
+from 20 Hz to 4 kHz and Cp = 5.1 pF from an AC test at the cut (tt); the
+hold-phase figure referred to the modulator input, kept for reference, was
+56 nV/rtHz. The ota1 bench read a slew rate of 44.4 V/us at the slow corner
+in the audio mode (50.5 at tt) and a device gate capacitance of 2.7 pF.
+The referral bench read a gain of 1.010 after the window correction of
+design note 1.25. The run ended SIGNOFF OPEN, with every failing item on the
+pending list.
 
-That run ended SIGNOFF FAIL, because dc_tracking, whose three early stops
-gave no value, was not yet on the pending list. It has been listed since,
-with the rows above that are unmet or not built; the run was not repeated.
+The block benches were also run outside CI at the crossings of the ranges
+(`make crossings`, figures in `runs/`, on the circuits before the
+bottom-plate resets of design note 1.30): ss and ff at both temperature ends
+and supply ends, and ss against bcs and ff against wcs passives. Every
+clock generator, comparator, ota1 and ota2 row is met there except the
+ota1 bench at ss, 3.0 V, 85 C in the audio mode, whose common mode is still
+settling, and noise_integ1 exceeds 20 nV/rtHz at every 85 C crossing. Both
+are listed in `signoff/pending`.
 
 ## 2. Ports
 
@@ -89,11 +101,11 @@ in the table below.
 | Cell | View | Contents |
 |---|---|---|
 | ota1, ota2 | xschem | PMOS-input folded cascode with its bias mirror; speed = 0 adds three reference units, which divides every current by four |
-| sccmfb | xschem | switched-capacitor common-mode feedback, two refresh banks alternating on p1 and p2 |
-| tgate, nswitch | xschem | unit transmission-gate and NMOS switches, repeated in parallel for larger switches |
-| summer | xschem | capacitive feedforward summer, 100 fF units, weights 1 : 4 : 4, reset on p2d |
+| sccmfb | xschem | switched-capacitor common-mode feedback, one 600 fF refresh bank a side, refreshed in p2 and across the outputs in p1 |
+| tgate, nswitch, nswitch8 | xschem | transmission-gate switch, 4 um and 8 um NMOS switches |
+| summer | xschem | capacitive feedforward summer, 100 fF units, weights 1 : 4 : 4, plates reset to vcm by NMOS on p2d |
 | comparator | xschem | StrongARM latch, DAC gating from the regenerated outputs, default bit on p2d, NOR latch and dout buffer |
-| clkgen | xschem | non-overlapping two-phase generator with early phases, delayed p2d and switch drivers |
+| clkgen | xschem | non-overlapping two-phase generator with early phases and p2d; each delay is a chain of three equal inverters into MIM capacitors |
 | integ1 | SPICE | ota1, sccmfb, switches, Cs1 = 3 pF and Ci1 = 6 pF a side |
 | integ2 | SPICE | ota2, sccmfb, switches, Cs2 = 0.5 pF and Ci2 = 1 pF a side |
 | shavix | SPICE | the modulator top |
@@ -114,40 +126,46 @@ failure on the list in `signoff/pending`, which CI prints.
 
 Two commands cover normal use:
 
-    make dc      # main job: the modulator at tt with a half-scale DC input, both modes
+    make dc      # main job: the modulator at tt with a half-scale DC input, in each mode
     make test    # netlists, measurement tests, signoff run on every configuration, pending list
 
-`make crossings` runs the block benches at ss, 3.0 V, 85 C and at ff, 3.6 V,
--20 C and writes their figures to `runs/`. CI runs `.ci/run`, which installs
-make, tcl and tcllib and calls `make test`.
+`make crossings` runs the block benches at the six crossing corners of
+`signoff/crossings/crossings.toml` and writes their output to `runs/`.
+CI runs `.ci/run`, which installs make, tcl and tcllib and calls
+`make test`.
+
+The whole-modulator benches (dc, startup, referral) share
+`benches/modulator.inc` and `benches/modulator.ctl`. They run trapezoidal
+integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
+A looser step control lets ngspice stop with "timestep too small" after a
+failed Newton iteration (design notes 1.27 to 1.29).
 
 ## 5. Bench CPU times
 
 Each figure below is the wall time of one single-threaded ngspice run in
 the CI run above, with eight runs sharing eight cores, so it is close to the
-run's CPU time. The CI run took 4,399 s in all.
+run's CPU time. The run used 235 CPU minutes in all.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, tt (audio and listening) | 8 | 19 to 20 |
-| dc, fast | 6 | 19 to 20 |
-| dc, slow | 6 | 41 to 44 |
-| startup (64 clocks) | 6 | 4 to 5 |
-| ota1 | 6 | 1.0 to 1.3 |
-| ota2 | 6 | 0.4 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 8.9 to 10.7 |
+| referral, two 288-clock transients side by side | 1 | 9.8 |
+| startup, 64 clocks | 6 | 2.2 to 2.6 |
+| ota1 | 6 | 0.7 to 0.8 |
+| ota2 | 6 | 0.2 to 0.3 |
 | noise | 3 | 0.2 to 0.3 |
 | comparator | 4 | 0.3 |
 | clkgen | 2 | 0.2 |
 
-A 288-clock run takes three to seven times the 6 CPU minutes planned in the
-Shavix architecture, section 4, because the transient needs reltol = 1e-3
-with trtol = 2 to finish (see the design notes). The whole of CI therefore
-needs about 520 CPU minutes and does not fit 120 minutes on two cores. This
-is listed in `signoff/pending`.
+A 288-clock run takes 1,650 to 2,100 Newton iterations a clock on 218
+transistors, so it costs 9 to 11 CPU minutes against the 6 planned in the
+Shavix architecture, section 4. CI took 33 minutes on eight cores, over
+the 30-minute aim, and its 235 CPU minutes would take about 118 minutes on
+two cores. Both are listed in `signoff/pending`.
 
 ## 6. Open items
 
 Every figure not yet met, and every part of the specification not built yet,
 is listed in `signoff/pending` with its reason. The design review of the
-architecture is kept in `doc/design_review.rst` and the design failures met on the way in
-`doc/design_notes.rst`.
+architecture is kept in `doc/design_review.rst` and the design failures met
+on the way in `doc/design_notes.rst`.
