@@ -63,11 +63,14 @@ xdut vdd 0 sump sumn platch p2 p2d dp dpb dn dnb dout comparator
 
 * ------------------------------------------------------------------- loads
 * The DAC lines drive the two unit gates of integ1 each. The phase loads of
-* the integrators and the summer are estimates.
+* the integrators and the summer are estimates, and cwdac holds the 3 fF
+* wire estimate of each end of the four switches, which the tgate leaf no
+* longer carries.
 xdacpp dp dpb vcm vcm vdd 0 tgate
 xdacpn dp dpb vcm vcm vdd 0 tgate
 xdacnp dn dnb vcm vcm vdd 0 tgate
 xdacnn dn dnb vcm vcm vdd 0 tgate
+cwdac  vcm   0  24f
 cdout  dout  0  100f
 cp1    p1    0  0.6p
 cp1b   p1b   0  0.6p

@@ -10,8 +10,9 @@ xota vdd vss ibias nbias speed vgn vgp outp outn cmctl cmref ota1
 .ends integ1
 
 * ------------------------------------------------------------ network ---
-* Everything around ota1 is kept in its own subcircuit, so a testbench can
-* open the loop between the network and the amplifier.
+* Everything around ota1 is kept in its own subcircuit. Neither this cell
+* nor any leaf under it holds an ideal capacitor, because the kit's LVS
+* refuses them. The wire and bottom-plate loads come from the extraction.
 .subckt integ1_network vdd vss inp inn vcm refp refn outp outn vgp vgn
 + cmctl cmref p1 p1b p1e p2 p2e dp dpb dn dnb
 
@@ -44,8 +45,6 @@ xcsn2 topn bottomn cap_cmim w=18.2u l=18.2u
 xcsn3 topn bottomn cap_cmim w=18.2u l=18.2u
 xcsn4 topn bottomn cap_cmim w=18.2u l=18.2u
 xcsn5 topn bottomn cap_cmim w=18.2u l=18.2u
-cbsp bottomp vss 60f
-cbsn bottomn vss 60f
 
 * Ci1, 6 pF a side
 xcip0 vgp outp cap_cmim w=18.2u l=18.2u
@@ -72,19 +71,8 @@ xcin8 vgn outn cap_cmim w=18.2u l=18.2u
 xcin9 vgn outn cap_cmim w=18.2u l=18.2u
 xcin10 vgn outn cap_cmim w=18.2u l=18.2u
 xcin11 vgn outn cap_cmim w=18.2u l=18.2u
-cbip outp vss 120f
-cbin outn vss 120f
 
 * common-mode feedback
 xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 sccmfb
 
-* wire estimates
-cwbp bottomp vss 10f
-cwbn bottomn vss 10f
-cwtp topp    vss 10f
-cwtn topn    vss 10f
-cwgp vgp     vss 10f
-cwgn vgn     vss 10f
-cwop outp    vss 15f
-cwon outn    vss 15f
 .ends integ1_network

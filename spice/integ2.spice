@@ -48,6 +48,36 @@ cbin outn vss 20f
 * common-mode feedback
 xcmfb vdd vss outp outn cmctl cmref vcm p1 p1b p2 sccmfb
 
+* switch and common-mode feedback estimates
+* The tgate, nswitch and sccmfb leaves carry no ideal capacitors, because
+* the first integrator uses them and is extracted. Their estimates are held
+* here, and the refresh plates inside xcmfb are reached by instance path,
+* which ngspice resolves to the plates' own nodes. A renamed net inside
+* sccmfb would leave those four capacitors on a node of their own.
+cwsipa   inp          vss 3f
+cwsipb   bottomp      vss 3f
+cwsina   inn          vss 3f
+cwsinb   bottomn      vss 3f
+cwrstpa  bottomp      vss 3f
+cwrstpb  vcm          vss 3f
+cwrstna  bottomn      vss 3f
+cwrstnb  vcm          vss 3f
+cwtopp1a topp         vss 3f
+cwtopp1b vcm          vss 3f
+cwtopn1a topn         vss 3f
+cwtopn1b vcm          vss 3f
+cwtopp2a topp         vss 3f
+cwtopp2b vgp          vss 3f
+cwtopn2a topn         vss 3f
+cwtopn2b vgn          vss 3f
+cbcmsp   outp         vss 3f
+cbcmsn   outn         vss 3f
+cbcmrp   xcmfb.rp_o   vss 12f
+cbcmrn   xcmfb.rn_o   vss 12f
+cwcmc    cmctl        vss 5f
+cwcmrp   xcmfb.rp_c   vss 2f
+cwcmrn   xcmfb.rn_c   vss 2f
+
 * wire estimates
 cwbp bottomp vss 5f
 cwbn bottomn vss 5f

@@ -15,11 +15,3 @@ C {lab_pin.sym} 20 30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=on}
 C {lab_pin.sym} 20 0 0 1 {name=l15 lab=vss}
 T {8u/0.45u: two units merged, 480 ohm at 1.5 V, ss 3.0 V} -20 45 0 0 0.2 0.2 {}
-C {capa.sym} 360 0 0 0 {name=Cwa m=1 value=5f}
-C {lab_pin.sym} 360 -30 0 1 {name=l18 lab=a}
-C {lab_pin.sym} 360 30 0 1 {name=l19 lab=vss}
-T {wire estimate, two units less their strap} 340 45 0 0 0.2 0.2 {}
-C {capa.sym} 720 0 0 0 {name=Cwb m=1 value=5f}
-C {lab_pin.sym} 720 -30 0 1 {name=l22 lab=b}
-C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
-T {wire estimate, two units less their strap} 700 45 0 0 0.2 0.2 {}

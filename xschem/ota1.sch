@@ -184,59 +184,3 @@ C {lab_pin.sym} 1100 910 0 1 {name=l182 lab=vbpc}
 C {lab_pin.sym} 1060 880 0 0 {name=l183 lab=vbpc}
 C {lab_pin.sym} 1100 880 0 1 {name=l184 lab=vdd}
 T {weak diode leaves about 0.5 V across MP1} 1060 925 0 0 0.2 0.2 {}
-C {capa.sym} 1440 880 0 0 {name=Cwt m=1 value=10f}
-C {lab_pin.sym} 1440 850 0 1 {name=l187 lab=tail}
-C {lab_pin.sym} 1440 910 0 1 {name=l188 lab=vss}
-T {wire estimate, wide pair} 1420 925 0 0 0.2 0.2 {}
-C {capa.sym} 1800 880 0 0 {name=Cwfn m=1 value=10f}
-C {lab_pin.sym} 1800 850 0 1 {name=l191 lab=foldn}
-C {lab_pin.sym} 1800 910 0 1 {name=l192 lab=vss}
-T {wire estimate} 1780 925 0 0 0.2 0.2 {}
-C {capa.sym} 0 1100 0 0 {name=Cwfp m=1 value=10f}
-C {lab_pin.sym} 0 1070 0 1 {name=l195 lab=foldp}
-C {lab_pin.sym} 0 1130 0 1 {name=l196 lab=vss}
-T {wire estimate} -20 1145 0 0 0.2 0.2 {}
-C {capa.sym} 360 1100 0 0 {name=Cwsn m=1 value=5f}
-C {lab_pin.sym} 360 1070 0 1 {name=l199 lab=sourcen}
-C {lab_pin.sym} 360 1130 0 1 {name=l200 lab=vss}
-T {wire estimate} 340 1145 0 0 0.2 0.2 {}
-C {capa.sym} 720 1100 0 0 {name=Cwsp m=1 value=5f}
-C {lab_pin.sym} 720 1070 0 1 {name=l203 lab=sourcep}
-C {lab_pin.sym} 720 1130 0 1 {name=l204 lab=vss}
-T {wire estimate} 700 1145 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1100 0 0 {name=Cwon m=1 value=10f}
-C {lab_pin.sym} 1080 1070 0 1 {name=l207 lab=outn}
-C {lab_pin.sym} 1080 1130 0 1 {name=l208 lab=vss}
-T {wire estimate} 1060 1145 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1100 0 0 {name=Cwop m=1 value=10f}
-C {lab_pin.sym} 1440 1070 0 1 {name=l211 lab=outp}
-C {lab_pin.sym} 1440 1130 0 1 {name=l212 lab=vss}
-T {wire estimate} 1420 1145 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1100 0 0 {name=Cwc m=1 value=5f}
-C {lab_pin.sym} 1800 1070 0 1 {name=l215 lab=cmctl}
-C {lab_pin.sym} 1800 1130 0 1 {name=l216 lab=vss}
-T {wire estimate} 1780 1145 0 0 0.2 0.2 {}
-C {capa.sym} 0 1320 0 0 {name=Cwb1 m=1 value=10f}
-C {lab_pin.sym} 0 1290 0 1 {name=l219 lab=vbp}
-C {lab_pin.sym} 0 1350 0 1 {name=l220 lab=vss}
-T {wire estimate, bias line} -20 1365 0 0 0.2 0.2 {}
-C {capa.sym} 360 1320 0 0 {name=Cwb2 m=1 value=5f}
-C {lab_pin.sym} 360 1290 0 1 {name=l223 lab=vbpc}
-C {lab_pin.sym} 360 1350 0 1 {name=l224 lab=vss}
-T {wire estimate} 340 1365 0 0 0.2 0.2 {}
-C {capa.sym} 720 1320 0 0 {name=Cwb3 m=1 value=5f}
-C {lab_pin.sym} 720 1290 0 1 {name=l227 lab=vbnc}
-C {lab_pin.sym} 720 1350 0 1 {name=l228 lab=vss}
-T {wire estimate} 700 1365 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1320 0 0 {name=Cwb4 m=1 value=20f}
-C {lab_pin.sym} 1080 1290 0 1 {name=l231 lab=nbias}
-C {lab_pin.sym} 1080 1350 0 1 {name=l232 lab=vss}
-T {wire estimate, line to ota2} 1060 1365 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1320 0 0 {name=Cwb5 m=1 value=5f}
-C {lab_pin.sym} 1440 1290 0 1 {name=l235 lab=cmref}
-C {lab_pin.sym} 1440 1350 0 1 {name=l236 lab=vss}
-T {wire estimate} 1420 1365 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1320 0 0 {name=Cwb6 m=1 value=5f}
-C {lab_pin.sym} 1800 1290 0 1 {name=l239 lab=ibias}
-C {lab_pin.sym} 1800 1350 0 1 {name=l240 lab=vss}
-T {wire estimate} 1780 1365 0 0 0.2 0.2 {}

@@ -27,14 +27,6 @@ C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=CSN model=cap_cmim w=10u l=10u m=1 sp
 C {lab_pin.sym} 360 -30 0 1 {name=l3 lab=cmctl}
 C {lab_pin.sym} 360 30 0 1 {name=l4 lab=outn}
 T {150 fF sense} 340 45 0 0 0.2 0.2 {}
-C {capa.sym} 720 0 0 0 {name=CSPB m=1 value=3f}
-C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=outp}
-C {lab_pin.sym} 720 30 0 1 {name=l6 lab=vss}
-T {bottom-plate parasitic, 2 %} 700 45 0 0 0.2 0.2 {}
-C {capa.sym} 1080 0 0 0 {name=CSNB m=1 value=3f}
-C {lab_pin.sym} 1080 -30 0 1 {name=l7 lab=outn}
-C {lab_pin.sym} 1080 30 0 1 {name=l8 lab=vss}
-T {bottom-plate parasitic, 2 %} 1060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=CRP model=cap_cmim w=19.95u l=19.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -30 0 1 {name=l9 lab=rp_c}
 C {lab_pin.sym} 1440 30 0 1 {name=l10 lab=rp_o}
@@ -43,14 +35,6 @@ C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CRN model=cap_cmim w=19.95u l=19.95u
 C {lab_pin.sym} 1800 -30 0 1 {name=l11 lab=rn_c}
 C {lab_pin.sym} 1800 30 0 1 {name=l12 lab=rn_o}
 T {600 fF refresh} 1780 45 0 0 0.2 0.2 {}
-C {capa.sym} 0 220 0 0 {name=CRPB m=1 value=12f}
-C {lab_pin.sym} 0 190 0 1 {name=l13 lab=rp_o}
-C {lab_pin.sym} 0 250 0 1 {name=l14 lab=vss}
-T {bottom-plate parasitic, 2 %} -20 265 0 0 0.2 0.2 {}
-C {capa.sym} 360 220 0 0 {name=CRNB m=1 value=12f}
-C {lab_pin.sym} 360 190 0 1 {name=l15 lab=rn_o}
-C {lab_pin.sym} 360 250 0 1 {name=l16 lab=vss}
-T {bottom-plate parasitic, 2 %} 340 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 220 0 0 {name=MVP l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 1 {name=l17 lab=rp_o}
 C {lab_pin.sym} 740 250 0 1 {name=l18 lab=vcm}
@@ -106,15 +90,3 @@ C {lab_pin.sym} 1820 410 0 1 {name=l53 lab=rn_c}
 C {lab_pin.sym} 1820 470 0 1 {name=l54 lab=cmctl}
 C {lab_pin.sym} 1780 440 0 0 {name=l55 lab=p1}
 C {lab_pin.sym} 1820 440 0 1 {name=l56 lab=vss}
-C {capa.sym} 0 660 0 0 {name=Cwc m=1 value=5f}
-C {lab_pin.sym} 0 630 0 1 {name=l57 lab=cmctl}
-C {lab_pin.sym} 0 690 0 1 {name=l58 lab=vss}
-T {wire estimate} -20 705 0 0 0.2 0.2 {}
-C {capa.sym} 360 660 0 0 {name=Cwrp m=1 value=2f}
-C {lab_pin.sym} 360 630 0 1 {name=l59 lab=rp_c}
-C {lab_pin.sym} 360 690 0 1 {name=l60 lab=vss}
-T {wire estimate} 340 705 0 0 0.2 0.2 {}
-C {capa.sym} 720 660 0 0 {name=Cwrn m=1 value=2f}
-C {lab_pin.sym} 720 630 0 1 {name=l61 lab=rn_c}
-C {lab_pin.sym} 720 690 0 1 {name=l62 lab=vss}
-T {wire estimate} 700 705 0 0 0.2 0.2 {}

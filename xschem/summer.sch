@@ -193,3 +193,117 @@ T {top-plate wire to the comparator, estimate} 1780 1145 0 0 0.2 0.2 {}
 C {capa.sym} 0 1320 0 0 {name=CWTN m=1 value=10f}
 C {lab_pin.sym} 0 1290 0 1 {name=l185 lab=sumn}
 C {lab_pin.sym} 0 1350 0 1 {name=l186 lab=vss}
+T {Wire estimates of the switch ends, 3 fF each. The tgate and nswitch leaves carry none,} -400 1500 0 0 0.25 0.25 {}
+T {because the first integrator uses them and is extracted.} -400 1525 0 0 0.25 0.25 {}
+C {capa.sym} 0 1620 0 0 {name=CWSXPA m=1 value=3f}
+C {lab_pin.sym} 0 1590 0 1 {name=l925 lab=xp}
+C {lab_pin.sym} 0 1650 0 1 {name=l926 lab=vss}
+T {XSXP a} -20 1665 0 0 0.2 0.2 {}
+C {capa.sym} 360 1620 0 0 {name=CWSXPB m=1 value=3f}
+C {lab_pin.sym} 360 1590 0 1 {name=l927 lab=bxp}
+C {lab_pin.sym} 360 1650 0 1 {name=l928 lab=vss}
+T {XSXP b} 340 1665 0 0 0.2 0.2 {}
+C {capa.sym} 720 1620 0 0 {name=CWSXNA m=1 value=3f}
+C {lab_pin.sym} 720 1590 0 1 {name=l929 lab=xn}
+C {lab_pin.sym} 720 1650 0 1 {name=l930 lab=vss}
+T {XSXN a} 700 1665 0 0 0.2 0.2 {}
+C {capa.sym} 1080 1620 0 0 {name=CWSXNB m=1 value=3f}
+C {lab_pin.sym} 1080 1590 0 1 {name=l931 lab=bxn}
+C {lab_pin.sym} 1080 1650 0 1 {name=l932 lab=vss}
+T {XSXN b} 1060 1665 0 0 0.2 0.2 {}
+C {capa.sym} 1440 1620 0 0 {name=CWS1PA m=1 value=3f}
+C {lab_pin.sym} 1440 1590 0 1 {name=l933 lab=v1p}
+C {lab_pin.sym} 1440 1650 0 1 {name=l934 lab=vss}
+T {XS1P a} 1420 1665 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1620 0 0 {name=CWS1PB m=1 value=3f}
+C {lab_pin.sym} 1800 1590 0 1 {name=l935 lab=b1p}
+C {lab_pin.sym} 1800 1650 0 1 {name=l936 lab=vss}
+T {XS1P b} 1780 1665 0 0 0.2 0.2 {}
+C {capa.sym} 0 1840 0 0 {name=CWS1NA m=1 value=3f}
+C {lab_pin.sym} 0 1810 0 1 {name=l937 lab=v1n}
+C {lab_pin.sym} 0 1870 0 1 {name=l938 lab=vss}
+T {XS1N a} -20 1885 0 0 0.2 0.2 {}
+C {capa.sym} 360 1840 0 0 {name=CWS1NB m=1 value=3f}
+C {lab_pin.sym} 360 1810 0 1 {name=l939 lab=b1n}
+C {lab_pin.sym} 360 1870 0 1 {name=l940 lab=vss}
+T {XS1N b} 340 1885 0 0 0.2 0.2 {}
+C {capa.sym} 720 1840 0 0 {name=CWS2PA m=1 value=3f}
+C {lab_pin.sym} 720 1810 0 1 {name=l941 lab=v2p}
+C {lab_pin.sym} 720 1870 0 1 {name=l942 lab=vss}
+T {XS2P a} 700 1885 0 0 0.2 0.2 {}
+C {capa.sym} 1080 1840 0 0 {name=CWS2PB m=1 value=3f}
+C {lab_pin.sym} 1080 1810 0 1 {name=l943 lab=b2p}
+C {lab_pin.sym} 1080 1870 0 1 {name=l944 lab=vss}
+T {XS2P b} 1060 1885 0 0 0.2 0.2 {}
+C {capa.sym} 1440 1840 0 0 {name=CWS2NA m=1 value=3f}
+C {lab_pin.sym} 1440 1810 0 1 {name=l945 lab=v2n}
+C {lab_pin.sym} 1440 1870 0 1 {name=l946 lab=vss}
+T {XS2N a} 1420 1885 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1840 0 0 {name=CWS2NB m=1 value=3f}
+C {lab_pin.sym} 1800 1810 0 1 {name=l947 lab=b2n}
+C {lab_pin.sym} 1800 1870 0 1 {name=l948 lab=vss}
+T {XS2N b} 1780 1885 0 0 0.2 0.2 {}
+C {capa.sym} 0 2060 0 0 {name=CWRXPA m=1 value=3f}
+C {lab_pin.sym} 0 2030 0 1 {name=l949 lab=bxp}
+C {lab_pin.sym} 0 2090 0 1 {name=l950 lab=vss}
+T {XRXP a} -20 2105 0 0 0.2 0.2 {}
+C {capa.sym} 360 2060 0 0 {name=CWRXPB m=1 value=3f}
+C {lab_pin.sym} 360 2030 0 1 {name=l951 lab=vcm}
+C {lab_pin.sym} 360 2090 0 1 {name=l952 lab=vss}
+T {XRXP b} 340 2105 0 0 0.2 0.2 {}
+C {capa.sym} 720 2060 0 0 {name=CWRXNA m=1 value=3f}
+C {lab_pin.sym} 720 2030 0 1 {name=l953 lab=bxn}
+C {lab_pin.sym} 720 2090 0 1 {name=l954 lab=vss}
+T {XRXN a} 700 2105 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2060 0 0 {name=CWRXNB m=1 value=3f}
+C {lab_pin.sym} 1080 2030 0 1 {name=l955 lab=vcm}
+C {lab_pin.sym} 1080 2090 0 1 {name=l956 lab=vss}
+T {XRXN b} 1060 2105 0 0 0.2 0.2 {}
+C {capa.sym} 1440 2060 0 0 {name=CWR1PA m=1 value=3f}
+C {lab_pin.sym} 1440 2030 0 1 {name=l957 lab=b1p}
+C {lab_pin.sym} 1440 2090 0 1 {name=l958 lab=vss}
+T {XR1P a} 1420 2105 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2060 0 0 {name=CWR1PB m=1 value=3f}
+C {lab_pin.sym} 1800 2030 0 1 {name=l959 lab=vcm}
+C {lab_pin.sym} 1800 2090 0 1 {name=l960 lab=vss}
+T {XR1P b} 1780 2105 0 0 0.2 0.2 {}
+C {capa.sym} 0 2280 0 0 {name=CWR1NA m=1 value=3f}
+C {lab_pin.sym} 0 2250 0 1 {name=l961 lab=b1n}
+C {lab_pin.sym} 0 2310 0 1 {name=l962 lab=vss}
+T {XR1N a} -20 2325 0 0 0.2 0.2 {}
+C {capa.sym} 360 2280 0 0 {name=CWR1NB m=1 value=3f}
+C {lab_pin.sym} 360 2250 0 1 {name=l963 lab=vcm}
+C {lab_pin.sym} 360 2310 0 1 {name=l964 lab=vss}
+T {XR1N b} 340 2325 0 0 0.2 0.2 {}
+C {capa.sym} 720 2280 0 0 {name=CWR2PA m=1 value=3f}
+C {lab_pin.sym} 720 2250 0 1 {name=l965 lab=b2p}
+C {lab_pin.sym} 720 2310 0 1 {name=l966 lab=vss}
+T {XR2P a} 700 2325 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2280 0 0 {name=CWR2PB m=1 value=3f}
+C {lab_pin.sym} 1080 2250 0 1 {name=l967 lab=vcm}
+C {lab_pin.sym} 1080 2310 0 1 {name=l968 lab=vss}
+T {XR2P b} 1060 2325 0 0 0.2 0.2 {}
+C {capa.sym} 1440 2280 0 0 {name=CWR2NA m=1 value=3f}
+C {lab_pin.sym} 1440 2250 0 1 {name=l969 lab=b2n}
+C {lab_pin.sym} 1440 2310 0 1 {name=l970 lab=vss}
+T {XR2N a} 1420 2325 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2280 0 0 {name=CWR2NB m=1 value=3f}
+C {lab_pin.sym} 1800 2250 0 1 {name=l971 lab=vcm}
+C {lab_pin.sym} 1800 2310 0 1 {name=l972 lab=vss}
+T {XR2N b} 1780 2325 0 0 0.2 0.2 {}
+C {capa.sym} 0 2500 0 0 {name=CWRTPA m=1 value=3f}
+C {lab_pin.sym} 0 2470 0 1 {name=l973 lab=sump}
+C {lab_pin.sym} 0 2530 0 1 {name=l974 lab=vss}
+T {XRTP a} -20 2545 0 0 0.2 0.2 {}
+C {capa.sym} 360 2500 0 0 {name=CWRTPB m=1 value=3f}
+C {lab_pin.sym} 360 2470 0 1 {name=l975 lab=vcm}
+C {lab_pin.sym} 360 2530 0 1 {name=l976 lab=vss}
+T {XRTP b} 340 2545 0 0 0.2 0.2 {}
+C {capa.sym} 720 2500 0 0 {name=CWRTNA m=1 value=3f}
+C {lab_pin.sym} 720 2470 0 1 {name=l977 lab=sumn}
+C {lab_pin.sym} 720 2530 0 1 {name=l978 lab=vss}
+T {XRTN a} 700 2545 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2500 0 0 {name=CWRTNB m=1 value=3f}
+C {lab_pin.sym} 1080 2470 0 1 {name=l979 lab=vcm}
+C {lab_pin.sym} 1080 2530 0 1 {name=l980 lab=vss}
+T {XRTN b} 1060 2545 0 0 0.2 0.2 {}

@@ -23,11 +23,3 @@ C {lab_pin.sym} 380 30 0 1 {name=l21 lab=a}
 C {lab_pin.sym} 340 0 0 0 {name=l22 lab=onb}
 C {lab_pin.sym} 380 0 0 1 {name=l23 lab=vdd}
 T {twice the NMOS width for a flat on-resistance} 340 45 0 0 0.2 0.2 {}
-C {capa.sym} 720 0 0 0 {name=Cwa m=1 value=3f}
-C {lab_pin.sym} 720 -30 0 1 {name=l26 lab=a}
-C {lab_pin.sym} 720 30 0 1 {name=l27 lab=vss}
-T {wire estimate} 700 45 0 0 0.2 0.2 {}
-C {capa.sym} 1080 0 0 0 {name=Cwb m=1 value=3f}
-C {lab_pin.sym} 1080 -30 0 1 {name=l30 lab=b}
-C {lab_pin.sym} 1080 30 0 1 {name=l31 lab=vss}
-T {wire estimate} 1060 45 0 0 0.2 0.2 {}
