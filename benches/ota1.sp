@@ -1,10 +1,11 @@
 OTA1 loop gain, phase margins, slew and operating point in the hold phase
 * ----------------------------------------------------------------------------
-* ota1.sp    ota1 under the integrator load, hold phase
+* ota1.sp    ota1 in place in integ1, cut at its gates
 * ----------------------------------------------------------------------------
-* Schematic figures with estimated wire loads. The small-signal figures come
-* from a static hold-phase configuration, so they are estimates for a
-* clocked circuit.
+* Run by scripts/ota1.tcl, which puts the corner header and the netlist with
+* integ1 flattened and cut (vgp, vgn and cmctl) after the title line, and
+* fills in the device probes. The small-signal figures come from a static
+* hold-phase configuration, so they are estimates for a clocked circuit.
 
 .include spice/integ2.spice
 
@@ -28,6 +29,14 @@ OTA1 loop gain, phase margins, slew and operating point in the hold phase
 .csparam tmax   = {tmax}
 .csparam gap    = {gap}
 .csparam lead   = {lead}
+
+* Cut sources, shorts except in the loop-gain runs
+.param cut_vgp_dc   = 0
+.param cut_vgn_dc   = 0
+.param cut_cmctl_dc = 0
+.param cut_vgp_ac   = 0
+.param cut_vgn_ac   = 0
+.param cut_cmctl_ac = 0
 
 * -------------------------------------------------- supply and references ---
 * Each source holds its DC value for .op and .ac and ramps in the transient.
@@ -72,29 +81,17 @@ rdp    dps    dp    50
 rdpb   dpbs   dpb   50
 rdnb   dnbs   dnb   50
 
-* ------------------------------------------------------------------ integ1 ---
+* -------------------------------------------------------- integ1 and loads ---
 xdut vdd 0 ibias nbias speed inp inn vcm refp refn v1p v1n
 +    p1 p1b p1e p2 p2e dp dpb dn dnb integ1
 xi2  vdd 0 nbias speed v1p v1n vcm v2p v2n p1 p1b p1e p2 p2e integ2
 xsum vdd 0 inp inn v1p v1n v2p v2n vcm sump sumn p1 p1b p2 summer
 
-* ------------------------------------------------------- integ1, loop open ---
-* A second integ1 is assembled from its own network and ota1, with a probe
-* (a series source and a shunt current source, both zero at DC) in each
-* connection between them. It carries the same loads and its own bias.
-iopen  vdd    ibiaso dc 10u pwl(0 0 {tramp} 10u)
-xneto  vdd 0 inp inn vcm refp refn v1po v1no gatep_net gaten_net cmctl_net cmrefo
-+      p1 p1b p1e p2 p2e dp dpb dn dnb integ1_network
-xotao  vdd 0 ibiaso nbiaso speed gaten gatep v1po v1no cmctl cmrefo ota1
-xi2o   vdd 0 nbiaso speed v1po v1no vcm v2po v2no p1 p1b p1e p2 p2e integ2
-xsumo  vdd 0 inp inn v1po v1no v2po v2no vcm sumpo sumno p1 p1b p2 summer
-
-vprobep gatep gatep_net dc 0 ac 0
-vproben gaten gaten_net dc 0 ac 0
-vprobec cmctl cmctl_net dc 0 ac 0
-iprobep 0     gatep     dc 0 ac 0
-iproben 0     gaten     dc 0 ac 0
-iprobec 0     cmctl     dc 0 ac 0
+* Current injection at the OTA side of each cut, zero except in the second
+* run of each loop-gain pair
+iinjp  0  xdut.vgp_gate    dc 0 ac 0
+iinjn  0  xdut.vgn_gate    dc 0 ac 0
+iinjc  0  xdut.cmctl_gate  dc 0 ac 0
 
 * ---------------------------------------------------- bench-only DC paths ---
 * The virtual grounds and the summer top plates see only capacitors and
@@ -102,148 +99,104 @@ iprobec 0     cmctl     dc 0 ac 0
 * 1/(fs Cr) a side carrying the refresh voltage, for .op and .ac only.
 * The stand-in senses the output common mode without loading the outputs,
 * because a bank draws differential charge only while a phase settles and
-* leaves the settled integrator state, and so the gain, untouched.
+* leaves the settled integrator state, and so the gain, untouched. It drives
+* the network side of the cmctl cut.
 * A current of swing / 1 Tohm into each virtual ground moves the outputs
 * by the full swing at the operating point. Zero except in the swing check.
-iswingp 0 xdut.vgp dc 0
-iswingn 0 xdut.vgn dc 0
-rdcp    xdut.vgp  v1p   1e12
-rdcn    xdut.vgn  v1n   1e12
-rdc2p   xi2.vgp   v2p   1e12
-rdc2n   xi2.vgn   v2n   1e12
-rdcsp   sump      vcm   1e12
-rdcsn   sumn      vcm   1e12
-brefp     refp_a    0 v = (v(v1p) + v(v1n)) / 2 + v(xdut.cmref) - v(vcm)
-rstandp   refp_a    xdut.cmctl {rrefresh / 2}
-bref2p    refp_b    0 v = (v(v2p) + v(v2n)) / 2 + v(xi2.cmref) - v(vcm)
-rstand2p  refp_b    xi2.cmctl {rrefresh / 2}
+iswingp  0         xdut.vgp  dc 0
+iswingn  0         xdut.vgn  dc 0
+rdcp     xdut.vgp  v1p       1e12
+rdcn     xdut.vgn  v1n       1e12
+rdc2p    xi2.vgp   v2p       1e12
+rdc2n    xi2.vgn   v2n       1e12
+rdcsp    sump      vcm       1e12
+rdcsn    sumn      vcm       1e12
+brefp    refp_a    0 v = (v(v1p) + v(v1n)) / 2 + v(xdut.cmref) - v(vcm)
+rstandp  refp_a    xdut.cmctl {rrefresh / 2}
+bref2p   refp_b    0 v = (v(v2p) + v(v2n)) / 2 + v(xi2.cmref) - v(vcm)
+rstand2p refp_b    xi2.cmctl  {rrefresh / 2}
 
-rdcpo   gatep_net v1po  1e12
-rdcno   gaten_net v1no  1e12
-rdc2po  xi2o.vgp  v2po  1e12
-rdc2no  xi2o.vgn  v2no  1e12
-rdcspo  sumpo     vcm   1e12
-rdcsno  sumno     vcm   1e12
-brefpo    refp_c    0 v = (v(v1po) + v(v1no)) / 2 + v(cmrefo) - v(vcm)
-rstandpo  refp_c    cmctl_net {rrefresh / 2}
-bref2po   refp_d    0 v = (v(v2po) + v(v2no)) / 2 + v(xi2o.cmref) - v(vcm)
-rstand2po refp_d    xi2o.cmctl {rrefresh / 2}
+* Holding capacitors, 1 aF except in the Cp test, where 1 F holds each
+* virtual ground so that the gate side sees exactly the cut source
+choldp   xdut.vgp  0  1e-18
+choldn   xdut.vgn  0  1e-18
 
 .control
 set num_threads=1
-set failed = 0
+set wr_singlescale
+set wr_vecnames
+set sweep = ( dec 20 1 1g )
 
 * ------------------------------------------------------ operating point ---
 op
 let cm_op = (v(v1p) + v(v1n)) / 2
-let cm_open = (v(v1po) + v(v1no)) / 2
-let cp_pf = @n.xdut.xota.xm1.nsg13_hv_pmos[cgg] * 1e12
-let gm1_ms = @n.xdut.xota.xm1.nsg13_hv_pmos[gm] * 1e3
-let tail_mv = (@n.xdut.xota.xmt.nsg13_hv_pmos[vds] - @n.xdut.xota.xmt.nsg13_hv_pmos[vdss]) * 1e3
-
-* saturation margin, vds - vdss, of every ota1 device that carries bias
-let margin_mv = tail_mv
-set worst = xmt
-foreach device xm1 xm2 xmp1 xmp2 xmp3 xmp4 xmb2 xmb3 xmb5 xmb7 xmb10
-  let m = (@n.xdut.xota.{$device}.nsg13_hv_pmos[vds] - @n.xdut.xota.{$device}.nsg13_hv_pmos[vdss]) * 1e3
-  if m < margin_mv
-    let margin_mv = m
-    set worst = $device
-  end
-end
-foreach device xmn1 xmn2 xmf1 xmf2 xmc1 xmc2 xmr xmb1 xmb4 xmb6 xmb8 xmb9
-  let m = (@n.xdut.xota.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xota.{$device}.nsg13_hv_nmos[vdss]) * 1e3
-  if m < margin_mv
-    let margin_mv = m
-    set worst = $device
-  end
-end
-let open_mv = (cm_open - cm_op) * 1e3
-echo "sat_margin_mv = $&margin_mv"
-echo "sat_worst_device: $worst"
-echo "tail_margin_mv = $&tail_mv"
-echo "cp_pf = $&cp_pf"
-echo "gm1_ms = $&gm1_ms"
-echo "cm_op_v = $&cm_op"
-echo "open_loop_copy_mv = $&open_mv"
-set cm_op_value = "$&cm_op"
-if margin_mv < 0
-  echo "ERROR: ota1 device $worst is out of saturation at the operating point"
-  set failed = 1
-end
-if abs(open_mv) > 1
-  echo "ERROR: the opened copy of integ1 does not sit at the operating point of integ1"
-  set failed = 1
-end
+echo "cm_op_v $&cm_op" > values.txt
+*@probes op_devices.txt
 
 * ------------------------------------------------- differential loop gain ---
-* Tian's method, run 1 with the series sources and run 2 with the shunt
-* sources, in antiphase on the two sides. The differential pair of
-* quantities is v(gatep) - v(gaten) and half the difference of the currents.
-alter vprobep ac = 0.5
-alter vproben ac = -0.5
-ac dec 20 1 1g
-let vx = v(gatep) - v(gaten)
-let ix = (i(vprobep) - i(vproben)) / 2
-let gain = (v(v1po) - v(v1no)) / (v(gaten) - v(gatep))
-alter vprobep ac = 0
-alter vproben ac = 0
-alter iprobep ac = 1
-alter iproben ac = -1
-ac dec 20 1 1g
-let vi = v(gatep) - v(gaten)
-let ii = (i(vprobep) - i(vproben)) / 2
-let t = -1 / (1 - 1 / (2 * (ac1.ix * vi - ac1.vx * ii) + ac1.vx + ii))
-let tdb = vdb(t)
-let tph = 180 / pi * cph(t)
-let gdb = vdb(ac1.gain)
-let gain_10 = -1e3
-let loop_10 = -1e3
-let ugf = -1
-let ph_ugf = -1e3
-meas ac gain_10 find gdb at=10
-meas ac loop_10 find tdb at=10
-meas ac ugf when tdb=0
-meas ac ph_ugf find tph at=$&ugf
-let pm = 180 + ph_ugf
-let ugf_mhz = ugf / 1e6
-echo "loop_gain_db = $&loop_10"
-echo "ugf_mhz = $&ugf_mhz"
-set gain_value = "$&gain_10"
-set pm_value = "$&pm"
-if ugf < 0 or ph_ugf < -900 or gain_10 < -900
-  echo "ERROR: differential loop gain measurement failed"
-  set failed = 1
-end
-alter iprobep ac = 0
-alter iproben ac = 0
+* Tian's method, run 1 with the cut sources and run 2 with the injected
+* currents, in antiphase on the two sides. The OTA's own gain is read in
+* run 1 from its outputs over the voltage between its gates.
+alter v.xdut.vcut_vgp ac = 0.5
+alter v.xdut.vcut_vgn ac = -0.5
+ac $sweep
+let vx = v(xdut.vgp_gate) - v(xdut.vgn_gate)
+let ix = (i(v.xdut.vcut_vgp) - i(v.xdut.vcut_vgn)) / 2
+let gain = (v(v1p) - v(v1n)) / (v(xdut.vgn_gate) - v(xdut.vgp_gate))
+let v_re = real(vx)
+let v_im = imag(vx)
+let i_re = real(ix)
+let i_im = imag(ix)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata dm_voltage.txt v_re v_im i_re i_im gain_re gain_im
+alter v.xdut.vcut_vgp ac = 0
+alter v.xdut.vcut_vgn ac = 0
+alter iinjp ac = 1
+alter iinjn ac = -1
+ac $sweep
+let vi = v(xdut.vgp_gate) - v(xdut.vgn_gate)
+let ii = (i(v.xdut.vcut_vgp) - i(v.xdut.vcut_vgn)) / 2
+let v_re = real(vi)
+let v_im = imag(vi)
+let i_re = real(ii)
+let i_im = imag(ii)
+wrdata dm_current.txt v_re v_im i_re i_im
+alter iinjp ac = 0
+alter iinjn ac = 0
 
 * --------------------------------------------------- common-mode loop gain ---
-alter vprobec ac = 1
-ac dec 20 1 1g
-let vx = v(cmctl)
-let ix = i(vprobec)
-alter vprobec ac = 0
-alter iprobec ac = 1
-ac dec 20 1 1g
-let vi = v(cmctl)
-let ii = i(vprobec)
-let t = -1 / (1 - 1 / (2 * (ac3.ix * vi - ac3.vx * ii) + ac3.vx + ii))
-let tdb = vdb(t)
-let tph = 180 / pi * cph(t)
-let cm_ugf = -1
-let cm_ph_ugf = -1e3
-meas ac cm_ugf when tdb=0
-meas ac cm_ph_ugf find tph at=$&cm_ugf
-let cm_pm = 180 + cm_ph_ugf
-let cm_ugf_mhz = cm_ugf / 1e6
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-set cm_pm_value = "$&cm_pm"
-if cm_ugf < 0 or cm_ph_ugf < -900
-  echo "ERROR: common-mode loop gain measurement failed"
-  set failed = 1
-end
-alter iprobec ac = 0
+alter v.xdut.vcut_cmctl ac = 1
+ac $sweep
+let v_re = real(v(xdut.cmctl_gate))
+let v_im = imag(v(xdut.cmctl_gate))
+let i_re = real(i(v.xdut.vcut_cmctl))
+let i_im = imag(i(v.xdut.vcut_cmctl))
+wrdata cm_voltage.txt v_re v_im i_re i_im
+alter v.xdut.vcut_cmctl ac = 0
+alter iinjc ac = 1
+ac $sweep
+let v_re = real(v(xdut.cmctl_gate))
+let v_im = imag(v(xdut.cmctl_gate))
+let i_re = real(i(v.xdut.vcut_cmctl))
+let i_im = imag(i(v.xdut.vcut_cmctl))
+wrdata cm_current.txt v_re v_im i_re i_im
+alter iinjc ac = 0
+
+* ---------------------------------------------------------------- Cp test ---
+alter choldp = 1
+alter choldn = 1
+alter v.xdut.vcut_vgp ac = 0.5
+alter v.xdut.vcut_vgn ac = -0.5
+ac dec 20 100k 10meg
+let f = real(frequency)
+let cp = imag(-i(v.xdut.vcut_vgp) / v(xdut.vgp_gate)) / (2 * pi * f)
+let cpn = imag(-i(v.xdut.vcut_vgn) / v(xdut.vgn_gate)) / (2 * pi * f)
+wrdata cp_ac.txt cp cpn
+alter v.xdut.vcut_vgp ac = 0
+alter v.xdut.vcut_vgn ac = 0
+alter choldp = 1e-18
+alter choldn = 1e-18
 
 * ---------------------------------------------------------- output swing ---
 * Saturation with the outputs at -0.45 V and +0.45 V about their common mode
@@ -251,33 +204,8 @@ alter iswingp dc = 0.45e-12
 alter iswingn dc = -0.45e-12
 op
 let swing_p = v(v1p) - (v(v1p) + v(v1n)) / 2
-let swing_margin_mv = (@n.xdut.xota.xmt.nsg13_hv_pmos[vds] - @n.xdut.xota.xmt.nsg13_hv_pmos[vdss]) * 1e3
-set swing_worst = xmt
-foreach device xm1 xm2 xmp1 xmp2 xmp3 xmp4 xmb2 xmb3 xmb5 xmb7 xmb10
-  let m = (@n.xdut.xota.{$device}.nsg13_hv_pmos[vds] - @n.xdut.xota.{$device}.nsg13_hv_pmos[vdss]) * 1e3
-  if m < swing_margin_mv
-    let swing_margin_mv = m
-    set swing_worst = $device
-  end
-end
-foreach device xmn1 xmn2 xmf1 xmf2 xmc1 xmc2 xmr xmb1 xmb4 xmb6 xmb8 xmb9
-  let m = (@n.xdut.xota.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xota.{$device}.nsg13_hv_nmos[vdss]) * 1e3
-  if m < swing_margin_mv
-    let swing_margin_mv = m
-    set swing_worst = $device
-  end
-end
-echo "swing_v = $&swing_p"
-echo "swing_margin_mv = $&swing_margin_mv"
-echo "swing_worst_device: $swing_worst"
-if abs(swing_p + 0.45) > 0.02
-  echo "ERROR: the swing operating point did not reach the intended output"
-  set failed = 1
-end
-if swing_margin_mv < 0
-  echo "ERROR: ota1 device $swing_worst leaves saturation at the output swing"
-  set failed = 1
-end
+echo "swing_v $&swing_p" >> values.txt
+*@probes swing_devices.txt
 alter iswingp dc = 0
 alter iswingn dc = 0
 
@@ -286,8 +214,6 @@ alter iswingn dc = 0
 * common mode that is compared with the operating point.
 alter rstandp = 1e15
 alter rstand2p = 1e15
-alter rstandpo = 1e15
-alter rstand2po = 1e15
 save v(v1p) v(v1n)
 tran $&tmax $&tstop 0 $&tmax uic
 let cm = (v(v1p) + v(v1n)) / 2
@@ -301,15 +227,8 @@ let cm_tran = -1e3
 let cm_early = 1e3
 meas tran cm_tran find cm at=$&t_cm
 meas tran cm_early find cm at=$&t_early
-let cm_diff_mv = (cm_tran - $cm_op_value) * 1e3
-let cm_drift_mv = (cm_tran - cm_early) * 1e3
-echo "cm_tran_v = $&cm_tran"
-echo "cm_diff_mv = $&cm_diff_mv"
-echo "cm_drift_mv = $&cm_drift_mv"
-if abs(cm_diff_mv) > 5 or abs(cm_drift_mv) > 1
-  echo "ERROR: the clocked common mode differs from the operating point or is still moving"
-  set failed = 1
-end
+echo "cm_tran_v $&cm_tran" >> values.txt
+echo "cm_early_v $&cm_early" >> values.txt
 
 * DAC step, dp asserted with x = -0.6 V, so v1 falls by 0.9 V. The slew
 * rate a side is half the differential rate from 20 to 80 % of the step,
@@ -319,35 +238,20 @@ let t_b = t_a + high1
 let t_held = t_b + tclk / 2
 let d_a = 1e3
 let d_b = -1e3
-meas tran d_a find dm at=$&t_a
 let d_held = -1e3
+meas tran d_a find dm at=$&t_a
 meas tran d_b find dm at=$&t_b
 meas tran d_held find dm at=$&t_held
-let step_v = d_b - d_a
-let step_error_pct = 100 * ((d_held - d_a) / (-0.9) - 1)
-echo "step_error_pct = $&step_error_pct"
-let d20 = d_a + 0.2 * step_v
-let d80 = d_a + 0.8 * step_v
+let d20 = d_a + 0.2 * (d_b - d_a)
+let d80 = d_a + 0.8 * (d_b - d_a)
 let t20 = -1
 let t80 = -1
 meas tran t20 when dm=$&d20 td=$&t_a
 meas tran t80 when dm=$&d80 td=$&t_a
-let slew = 0.6 * abs(step_v) / (t80 - t20) / 2e6
-echo "dac_step_v = $&step_v"
-set slew_value = "$&slew"
-if step_v > -0.5 or t20 < 0 or t80 <= t20
-  echo "ERROR: the DAC step is missing, too small or of the wrong sign"
-  set failed = 1
-end
-
-* ---------------------------------------------------------------- figures ---
-if $failed = 0
-  echo "gain_db = $gain_value"
-  echo "pm_deg = $pm_value"
-  echo "cm_pm_deg = $cm_pm_value"
-  echo "slew_vus = $slew_value"
-else
-  echo "ERROR: ota1 figures withheld"
-end
+echo "step_start_v $&d_a" >> values.txt
+echo "step_end_v $&d_b" >> values.txt
+echo "step_held_v $&d_held" >> values.txt
+echo "t20_s $&t20" >> values.txt
+echo "t80_s $&t80" >> values.txt
 .endc
 .end

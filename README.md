@@ -134,6 +134,13 @@ Two commands cover normal use:
 CI runs `.ci/run`, which installs make, tcl and tcllib and calls
 `make test`.
 
+The ota1, noise and referral benches are commands that flatten integ1 and
+cut OTA1's gates (`scripts/cutgates.tcl`), so they run on the schematic and
+on an extracted integ1 alike. Each figure line of the ota1 bench names the one it read.
+integ1 and its leaves (ota1, sccmfb, tgate, nswitch, nswitch8) hold no ideal
+capacitors, because the kit's LVS refuses them. The wire estimates of the
+shared leaves are held by integ2, the summer and the comparator bench.
+
 The whole-modulator benches (dc, startup, referral) share
 `benches/modulator.inc` and `benches/modulator.ctl`. They run trapezoidal
 integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
