@@ -7,14 +7,16 @@ export PDK      := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 CROSSING_BENCHES := clkgen comparator ota1 ota2 noise
+LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists dc unit test crossings clean
-all: netlists
+.PHONY: all netlists layout dc unit test crossings clean
+all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
 netlists: $(NETLISTS)
@@ -27,6 +29,34 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
 
+# ------------------------------------------------------------------ layout ---
+layout: build/layout/integ1.spice
+
+# Each cell is drawn in a folder of its own, so the generated devices of one
+# script never overwrite those of another, and integ1.tcl reads their GDS.
+# Magic goes on after a script error, so its log is searched for one.
+build/layout/integ1.gds: $(patsubst %,layout/%.tcl,$(LAYOUT))
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@for script in $(LAYOUT); do \
+	    echo "magic layout/$$script.tcl"; \
+	    mkdir -p $(@D)/$$script; \
+	    (cd $(@D)/$$script && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$script.tcl \
+	        </dev/null >$$script.log 2>&1); \
+	    ! grep -i 'error' $(@D)/$$script/$$script.log \
+	        || { echo "$(@D)/$$script/$$script.log: Magic reported an error"; exit 1; }; \
+	done
+	@cp $(@D)/integ1/integ1.gds $@
+
+build/layout/integ1.spice: build/layout/integ1.gds layout/extract.tcl
+	@rm -f $@
+	@mkdir -p $(@D)/extract
+	@(cd $(@D)/extract && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	    </dev/null >extract.log 2>&1)
+	@! grep -i 'error' $(@D)/extract/extract.log \
+	    || { echo "$(@D)/extract/extract.log: Magic reported an error"; exit 1; }
+	@cp $(@D)/extract/integ1.spice $@
+	@grep 'integ1.spice:' $(@D)/extract/extract.log
+
 # ---------------------------------------------------------------- main job ---
 # Half-scale DC input at the typical corner, in each mode
 dc: netlists
@@ -36,7 +66,7 @@ dc: netlists
 unit:
 	tclsh tests/all.tcl
 
-test: netlists unit
+test: netlists layout unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config -j $(JOBS) || status=1; \

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# extract.tcl    integ1 capacitance extraction with merged fingers
+# ----------------------------------------------------------------------------
+#
+# Run in build/layout/extract after integ1.tcl. Writes integ1.spice, the
+# netlist that the benches simulate.
+
+# Each finger of a generated device extracts as a device of its own, and
+# the transient cost grows with the device count, so parallel fingers are
+# merged into one device with a multiplier.
+# The GDS is read, because it is the layout that LVS judges.
+gds read ../integ1.gds
+load integ1
+select top cell
+
+extract all
+ext2spice cthresh 0
+ext2spice merge aggressive
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice hierarchy off
+ext2spice -o integ1_flat.spice
+
+# ports in the schematic's order
+set chan [open ../../../spice/integ1.spice r]
+set schematic [read $chan]
+close $chan
+if {![regexp {\.subckt integ1 ([^\n]*(?:\n\+[^\n]*)*)} $schematic -> order]} {
+    error "spice/integ1.spice: no subcircuit integ1"
+}
+set order [string map {"\n+" " "} $order]
+
+set chan [open integ1_flat.spice r]
+set text [read $chan]
+close $chan
+if {![regexp {\n\.subckt integ1 ([^\n]*(?:\n\+[^\n]*)*)} $text line ports]} {
+    error "integ1_flat.spice: no subcircuit integ1"
+}
+set ports [string map {"\n+" " "} $ports]
+if {[lsort $ports] ne [lsort $order]} {
+    error "integ1 ports differ: layout {[lsort $ports]}, schematic {[lsort $order]}"
+}
+set text [string map [list $line "\n.subckt integ1 [join $order]"] $text]
+set chan [open integ1.spice w]
+puts -nonewline $chan $text
+close $chan
+puts "integ1.spice: [regexp -all -line {^X} $text] devices, [regexp -all -line {^C} $text] capacitors"
+quit -noprompt
