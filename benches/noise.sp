@@ -83,8 +83,8 @@ rstandp refp_a    xdut.cmctl {rrefresh / 2} noisy=0
 bref2p  refp_b    0 v = (v(v2p) + v(v2n)) / 2 + v(xi2.cmref) - v(vcm)
 rstand2 refp_b    xi2.cmctl  {rrefresh / 2} noisy=0
 
-* Holding capacitors, 1 aF except in the Cp test, where 1 F holds each
-* virtual ground so that the gate side sees exactly the cut source
+* Holding capacitors, 1 aF except in the Cp test (noise_cp.ctl), where 1 F
+* holds each virtual ground so that the gate side sees exactly the cut source
 choldp  xdut.vgp  0     1e-18
 choldn  xdut.vgn  0     1e-18
 
@@ -101,17 +101,6 @@ wrdata cut_ac.txt gain
 noise v(v1p, v1n) v.xdut.vcut_vgp $sweep
 setplot previous
 wrdata cut_noise.txt onoise_spectrum
-
-* ---------------------------------------------------------------- Cp test ---
-alter choldp = 1
-alter choldn = 1
-ac $sweep
-let f = real(frequency)
-let cp = imag(-i(v.xdut.vcut_vgp) / v(xdut.vgp_gate)) / (2 * pi * f)
-let cpn = imag(-i(v.xdut.vcut_vgn) / v(xdut.vgn_gate)) / (2 * pi * f)
-wrdata cp_ac.txt cp cpn
-alter choldp = 1e-18
-alter choldn = 1e-18
 
 * ---------------------------------------------------- DC paths raised ---
 * The 1 Tohm paths are raised a thousandfold for a second pass, which must

@@ -8,9 +8,13 @@
 # Each finger of a generated device extracts as a device of its own, and
 # the transient cost grows with the device count, so parallel fingers are
 # merged into one device with a multiplier.
-# The GDS is read, because it is the layout that LVS judges.
+# The GDS is read, because it is the layout that LVS judges. The cell is
+# flattened first, because a hierarchical extraction gave the whole
+# diffusion of a net that crosses cells to one device terminal.
 gds read ../integ1.gds
 load integ1
+flatten integ1_flat
+load integ1_flat
 select top cell
 
 extract all
@@ -18,7 +22,6 @@ ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice format ngspice
 ext2spice subcircuit top on
-ext2spice hierarchy off
 ext2spice -o integ1_flat.spice
 
 # ports in the schematic's order
@@ -33,8 +36,8 @@ set order [string map {"\n+" " "} $order]
 set chan [open integ1_flat.spice r]
 set text [read $chan]
 close $chan
-if {![regexp {\n\.subckt integ1 ([^\n]*(?:\n\+[^\n]*)*)} $text line ports]} {
-    error "integ1_flat.spice: no subcircuit integ1"
+if {![regexp {\n\.subckt integ1_flat ([^\n]*(?:\n\+[^\n]*)*)} $text line ports]} {
+    error "integ1_flat.spice: no subcircuit integ1_flat"
 }
 set ports [string map {"\n+" " "} $ports]
 if {[lsort $ports] ne [lsort $order]} {

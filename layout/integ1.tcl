@@ -103,6 +103,12 @@ proc join_across {lower upper track width} {
     paint_box metal3 [expr {$ux - $uw}] [expr {$track - $half}] [expr {$ux + $uw}] $uy1
     paint_box metal4 [expr {min($lx, $ux) - max($lw, $uw)}] [expr {$track - $half}] \
         [expr {max($lx, $ux) + max($lw, $uw)}] [expr {$track + $half}]
+    # Two Metal3 ends of one net closer than the spacing rule would leave a
+    # notch, so the gap between them is filled.
+    if {abs($ux - $lx) < $lw + $uw + 0.5} {
+        paint_box metal3 [expr {min($lx - $lw, $ux - $uw)}] [expr {$track - $half}] \
+            [expr {max($lx + $lw, $ux + $uw)}] [expr {$track + $half}]
+    }
     paint_box via3 [expr {$lx - $lw}] [expr {$track - $half}] [expr {$lx + $lw}] [expr {$track + $half}]
     paint_box via3 [expr {$ux - $uw}] [expr {$track - $half}] [expr {$ux + $uw}] [expr {$track + $half}]
     return [list [expr {$lx - $lw}] $ly2 [expr {$lx + $lw}] $track \

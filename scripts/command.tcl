@@ -102,6 +102,65 @@ proc command::ngspice {dir deck log} {
     check_log [file join $dir $log]
 }
 
+# Circuit part of a run deck, all before its first .control block
+proc command::circuit {path} {
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    set start [string first "\n.control" $text]
+    if {$start < 0} {
+        error "$path: no .control block"
+    }
+    return [string range $text 0 $start]
+}
+
+# Operating point of a deck's circuit as .nodeset cards
+# A static bench holds nodes that see only gates, capacitors and 1 Tohm,
+# where Newton from zero meets NaN in the kit's models and ngspice falls
+# back on a transient operating point. That fallback fails once a 1 F
+# holding capacitor sits on such a node, so a run that adds one starts
+# from the solution of the circuit alone.
+proc command::nodeset {dir deck} {
+    set name op_[file rootname $deck]
+    set chan [open [file join $dir $name.sp] w]
+    puts $chan [circuit [file join $dir $deck]]
+    puts $chan ".control\nset wr_singlescale\nset wr_vecnames\nop\nwrdata $name.txt all\n.endc\n.end"
+    close $chan
+    ngspice $dir $name.sp $name.log
+
+    set chan [open [file join $dir $name.txt] r]
+    set lines [split [string trim [::read $chan]] \n]
+    close $chan
+    if {[llength $lines] != 2} {
+        error "$dir/$name.txt: expected a header and one row"
+    }
+    lassign $lines names values
+    if {[llength $values] != [llength $names]} {
+        error "$dir/$name.txt: [llength $names] names and [llength $values] values"
+    }
+    set cards {}
+    foreach node $names value $values {
+        if {[string match "*#*" $node]} continue
+        if {![string is double -strict $value]} {
+            error "$dir/$name.txt: $node has the value $value"
+        }
+        lappend cards ".nodeset v($node)=$value"
+    }
+    return $cards
+}
+
+# Deck of another run on the same circuit: extra cards, then a control file
+proc command::variant {dir deck variant cards control} {
+    if {![file readable $control]} {
+        error "$control: missing"
+    }
+    set chan [open [file join $dir $variant] w]
+    puts $chan [circuit [file join $dir $deck]]
+    puts $chan [join $cards \n]
+    puts $chan ".include $control\n.end"
+    close $chan
+}
+
 proc command::check_log {path} {
     if {![file readable $path]} {
         error "$path: missing"

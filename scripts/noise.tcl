@@ -9,8 +9,10 @@ source [file join [file dirname [info script]] command.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 
 namespace eval noise {
-    # Cs1/Ci1, 6 and 12 equal cap_cmim units
+    # Cs1/Ci1, 6 and 12 equal cap_cmim units, and Ci1 at the kit's typical
+    # 1.5 fF/um2 and 0.19 fF/um
     variable ratio      0.5
+    variable ci1        6.13e-12
     variable low        20.0
     variable audio      20e3
     variable listening  4e3
@@ -19,11 +21,35 @@ namespace eval noise {
     variable path_limit 0.1
 }
 
+# Wiring capacitance of the virtual grounds, mean of the nets
+# The capacitor cards of the cut netlist that touch each net, in farads.
+proc noise::wiring {netlist nets} {
+    set chan [open $netlist r]
+    set lines [split [::read $chan] \n]
+    close $chan
+    set scale {f 1e-15 p 1e-12 n 1e-9 a 1e-18 u 1e-6}
+    set total 0.0
+    foreach net $nets {
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] < 4 || ![string match -nocase c* [lindex $words 0]]} continue
+            if {$net ni [lrange $words 1 2]} continue
+            if {![regexp -nocase {^([0-9.eE+-]+)([fpnau]?)$} [lindex $words 3] -> number unit]} {
+                error "$netlist: no value in \"$line\""
+            }
+            set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
+            set total [expr {$total + $number * $factor}]
+        }
+    }
+    return [expr {$total / [llength $nets]}]
+}
+
 # Figures and failed checks of one run folder
 # fs is the clock rate; the white density is the lowest input density up
 # to fs/2.
-proc noise::measure {dir fs} {
+proc noise::measure {dir fs wiring} {
     variable ratio
+    variable ci1
     variable low
     variable audio
     variable listening
@@ -59,10 +85,12 @@ proc noise::measure {dir fs} {
 
     # Gain check
     # Cp sits on the gate side of the cut source, where the loop holds the
-    # voltage near zero, so the gain is (Cs1 + Ci1)/Ci1 and not
-    # (Cs1 + Ci1 + Cp)/Ci1.
+    # voltage near zero, so the gain is (Cs1 + Ci1 + Cw)/Ci1 and not
+    # (Cs1 + Ci1 + Cp)/Ci1. Cw is the extracted wiring on the network side,
+    # none in the schematic.
     set gain [lindex $gains 0]
-    set expected [expr {1 + $ratio}]
+    set expected [expr {1 + $ratio + $wiring / $ci1}]
+    dict set figures cw_pf [expr {$wiring * 1e12}]
     dict set figures gain_lf $gain
     dict set figures gain_expected $expected
 
@@ -80,7 +108,7 @@ proc noise::measure {dir fs} {
 
     set failures {}
     if {abs($gain / $expected - 1) > $tolerance} {
-        lappend failures "the cut-to-v1 gain [format %.4f $gain] is more than 5 % from (Cs1 + Ci1)/Ci1 = $expected"
+        lappend failures "the cut-to-v1 gain [format %.4f $gain] is more than 5 % from (Cs1 + Ci1 + Cw)/Ci1 = [format %.4f $expected]"
     }
     if {$change > $path_limit} {
         lappend failures "the bench-only DC paths change the noise by [format %.3f $change] %"
@@ -102,8 +130,11 @@ if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
         command::spiceinit $dir
         command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings $netlist
         command::ngspice $dir noise.sp noise.log
+        command::variant $dir noise.sp noise_cp.sp [command::nodeset $dir noise.sp] \
+            [file join $command::root benches noise_cp.ctl]
+        command::ngspice $dir noise_cp.sp noise_cp.log
         set fs [expr {[dict get $settings speed] > 0.5 ? 10.24e6 : 2.56e6}]
-        noise::measure $dir $fs
+        noise::measure $dir $fs [noise::wiring $netlist {vgp vgn}]
     } result]} {
         puts stderr "noise: $result"
         exit 1

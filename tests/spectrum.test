@@ -93,7 +93,7 @@ test spectrum-lowest "lowest value inside a window" -body {
 
 test noise-figures "bench figures from synthetic sweeps" -body {
     write_bench $scratch/good
-    lassign [noise::measure $scratch/good 10.24e6] figures failures
+    lassign [noise::measure $scratch/good 10.24e6 0.0] figures failures
     list [near [dict get $figures density_nv] [expected_density 20 20e3]] \
          [near [dict get $figures density_4k_nv] [expected_density 20 4e3]] \
          [near [dict get $figures white_nv] [expr {sqrt($white * $white + $flicker / 5.12e6) * 1e9}] 1e-2] \
@@ -106,38 +106,65 @@ test noise-figures "bench figures from synthetic sweeps" -body {
 
 test noise-referred "noise is referred by the gain, not multiplied" -body {
     write_bench $scratch/referred
-    lassign [noise::measure $scratch/referred 10.24e6] figures
+    lassign [noise::measure $scratch/referred 10.24e6 0.0] figures
     format %.3f [expr {[dict get $figures density_nv] / [expected_density 20 20e3]}]
 } -result 1.000
 
 test noise-gain-half "a gain half the expected one fails the check" -body {
     write_bench $scratch/half 0.75
-    lassign [noise::measure $scratch/half 10.24e6] figures failures
+    lassign [noise::measure $scratch/half 10.24e6 0.0] figures failures
     string match "the cut-to-v1 gain 0.7500*" [lindex $failures 0]
 } -result 1
 
 test noise-gain-cp "a gain of (Cs1 + Ci1 + Cp)/Ci1 fails the check" -body {
     write_bench $scratch/cp 1.9
-    lassign [noise::measure $scratch/cp 10.24e6] figures failures
+    lassign [noise::measure $scratch/cp 10.24e6 0.0] figures failures
     llength $failures
 } -result 1
 
 test noise-paths "noise that moves with the DC paths fails the check" -body {
     write_bench $scratch/paths 1.5 1.01
-    lassign [noise::measure $scratch/paths 10.24e6] figures failures
+    lassign [noise::measure $scratch/paths 10.24e6 0.0] figures failures
     string match "the bench-only DC paths*" [lindex $failures 0]
 } -result 1
 
 test noise-cp "a zero Cp fails" -body {
     write_bench $scratch/nocp 1.5 1.0 0
-    noise::measure $scratch/nocp 10.24e6
+    noise::measure $scratch/nocp 10.24e6 0.0
 } -returnCodes error -match glob -result {*is not positive}
+
+test noise-wiring "wiring capacitance of the two virtual grounds, mean" -body {
+    set path $scratch/wiring.spice
+    set chan [open $path w]
+    puts $chan ".subckt integ1 vgp vgn outp vss"
+    puts $chan "C1 vgp vss 100f"
+    puts $chan "C2 outp vgp 0.2p"
+    puts $chan "C3 vgn vss 150f"
+    puts $chan "X1 vgp outp cap_cmim w=18.2u l=18.2u"
+    puts $chan ".ends"
+    close $chan
+    format %.4g [noise::wiring $path {vgp vgn}]
+} -result 2.25e-13
+
+test noise-gain-wiring "wiring on the network side raises the expected gain" -body {
+    write_bench $scratch/wired 1.6
+    lassign [noise::measure $scratch/wired 10.24e6 0.613e-12] figures failures
+    list [format %.3f [dict get $figures gain_expected]] $failures
+} -result {1.600 {}}
+
+test noise-wiring-garbled "a capacitor with no value fails" -body {
+    set path $scratch/wiring_bad.spice
+    set chan [open $path w]
+    puts $chan "C1 vgp vss 100ff"
+    close $chan
+    noise::wiring $path {vgp vgn}
+} -returnCodes error -match glob -result {*no value*}
 
 # Bad inputs
 test spectrum-missing "missing sweep fails" -body {
     write_bench $scratch/missing
     file delete $scratch/missing/hold_noise.txt
-    noise::measure $scratch/missing 10.24e6
+    noise::measure $scratch/missing 10.24e6 0.0
 } -returnCodes error -match glob -result {*hold_noise.txt: missing}
 
 test spectrum-garbled "garbled number fails" -body {
