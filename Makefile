@@ -12,10 +12,10 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
-CROSSING_BENCHES := clkgen comparator ota1 ota2 noise
+CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step
 LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists layout dc unit test crossings clean
+.PHONY: all netlists layout layout-png dc unit test crossings clean
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
@@ -36,7 +36,7 @@ layout: build/layout/integ1.spice
 # script never overwrite those of another, and integ1.tcl reads their GDS.
 # Magic goes on after a script error, so its log is searched for one.
 build/layout/integ1.gds: $(patsubst %,layout/%.tcl,$(LAYOUT))
-	@rm -rf $(@D) && mkdir -p $(@D)
+	@rm -rf $(addprefix $(@D)/,$(LAYOUT)) $@ && mkdir -p $(@D)
 	@for script in $(LAYOUT); do \
 	    echo "magic layout/$$script.tcl"; \
 	    mkdir -p $(@D)/$$script; \
@@ -57,6 +57,11 @@ build/layout/integ1.spice: build/layout/integ1.gds layout/extract.tcl
 	@cp $(@D)/extract/integ1.spice $@
 	@grep 'integ1.spice:' $(@D)/extract/extract.log
 
+# The committed picture of the layout, doc/integ1_layout.png
+PYTHON_EXE ?= python3
+layout-png: build/layout/integ1.gds
+	$(PYTHON_EXE) scripts/render_layout.py $< doc/integ1_layout.png 600
+
 # ---------------------------------------------------------------- main job ---
 # Half-scale DC input at the typical corner, in each mode
 dc: netlists
@@ -76,7 +81,7 @@ test: netlists layout unit
 
 # Block benches at the crossings of the ranges, outside CI
 CROSSINGS := slow ss_hot ff_cold ff_low_hot ss_bcs ff_wcs
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p runs
 	@for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \

@@ -25,6 +25,6 @@ let from = t1 + 32 * tclk
 let to = t1 + 288 * tclk
 meas tran isup avg i(vsup) from=$&from to=$&to
 let power = -isup * vsup * 1e3
-echo "power_mw = $&power"
+echo "power_mw $&power" > dc_power.txt
 .endc
 .end

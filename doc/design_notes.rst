@@ -425,3 +425,93 @@ corners in the audio mode. Each bottom plate now goes to vcm through its own
 then reads ota2's virtual-ground common mode 22 mV above vcm and the summer
 top plates 21 mV below it at the decision, the same at clocks 30, 60 and 99,
 with 4.70 mW.
+
+1.31 Generated devices overwritten between layout scripts
+---------------------------------------------------------
+
+The three layout scripts first ran in one folder, each writing its cells
+with ``writeall``. The kit's generator names a device cell by a hash, and a
+later script rewrote cells of an earlier one, so Magic found format errors
+and timestamp mismatches when integ1 read them back, and could not write
+the GDS. Each script now draws in a folder of its own and writes GDS, and
+integ1.tcl reads the two GDS files.
+
+1.32 Ports lost on the way to the extracted netlist
+---------------------------------------------------
+
+Port indices given by ``port make N`` in integ1 collided with the indices
+of the subcells' ports, so nine ports were left as plain labels, and the
+phase ports of the network were first extended on Metal4 over Metal3 pins
+with no via. integ1's ports are now made without an index on the pins' own
+layers, and the extraction script puts them in the schematic's order and
+fails unless the set equals the schematic's.
+
+1.33 Inner-net label off its track
+----------------------------------
+
+The labels that name vgp, vgn, cmctl and cmref in the extracted netlist
+were placed on the cell's axis, where the tracks of those nets do not run.
+Each label made a net of its own, and the real nets took names from inside
+the OTA. The labels now sit at the middle of each net's track.
+
+1.34 Junction area of a net crossing cells given to one device
+--------------------------------------------------------------
+
+A hierarchical extraction with ``ext2spice hierarchy off`` gave the N-side
+nswitch8 a source area of 202 um^2 and 245 um of perimeter on vgn, against
+0.38 um^2 on the P side. The ota1 bench's swing check then read -0.54 V
+against -0.45 V in both modes at tt. integ1 is now flattened before it is
+extracted, which gives each terminal its own diffusion, and the check reads
+-0.450 V.
+
+1.35 Metal3 notch in the channel
+--------------------------------
+
+Where a net's OTA pin and network pin lie within a micron of each other,
+the two Metal3 verticals met the track 0.2 um apart, a notch under the
+0.21 um of M3.b (two errors in the kit's deck). The gap is now filled on
+Metal3 at the track.
+
+1.36 Cp test without an operating point on the extracted integ1
+---------------------------------------------------------------
+
+Every operating point of the static noise bench falls back on a transient
+operating point, because Newton from zero meets NaN in the kit's models on
+nodes that see only gates, capacitors and 1 Tohm. With the extracted integ1
+at the fast corner the fallback failed once the 1 F holding capacitors were
+on (the same with one capacitor between the two virtual grounds). Without
+the hold the two sides read 5.5 and 4.4 pF at fast and 8.2 and 3.6 pF at
+slow, so the hold stays. The Cp test now runs as a second deck on the same
+circuit, started by .nodeset cards from that circuit's own operating point,
+and reads 5.26 and 5.27 pF at fast. Setting the nodesets in the main deck
+instead made the 1e15 ohm pass converge to a point 7 % away in gain.
+
+1.37 Wiring on the network side of the cut
+------------------------------------------
+
+The noise bench checks the low-frequency gain from the cut to v1 against
+(Cs1 + Ci1)/Ci1 = 1.5 within 5 %. The extracted vgp and vgn carry 0.46 pF
+of wiring each, mostly the pair's gate lines over its own well (0.21 pF to
+the tail) and the fold nodes, and the gain read 1.576 at tt, 5.05 % high.
+The expected gain now includes that wiring, summed from the capacitor cards
+of the cut netlist, and is 1.575 on the extraction and 1.5 on the
+schematic.
+
+1.38 Slower common-mode settling with the extracted cmctl
+---------------------------------------------------------
+
+The extracted cmctl carries 145 fF against the 5 fF estimate, which slows
+the switched-capacitor common-mode loop. The ota1 bench's clocked common
+mode then still moved 1.17 mV over its last ten clocks at the fast corner
+against its 1 mV check. The bench now runs 50 clocks before the DAC step
+in place of 30, and reads at most 0.07 mV of drift at every corner.
+
+1.39 Layout rules met in the generated devices
+----------------------------------------------
+
+With gate vias on, the kit's Magic generator puts the gate Metal2 0.15 um
+from the source and drain Metal2 of the 3.3 V devices, which fails M2.b.
+The network's switches are drawn with gate vias off and gates taken out on
+Metal1. The latch-up rule LU.b needs a substrate or well tie within 20 um
+of each active, so the OTA's pair and tail use 25 um fingers in place of
+50 um (128 fingers a side in place of 64), with the same total width.

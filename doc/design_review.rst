@@ -291,19 +291,23 @@ The findings and what was done about each are listed below.
        own integ1 from the network and ota1 stay schematic and device
        probes fail.
      - serious
-     - The noise and referral benches read $SIGNOFF_NETLIST, flatten integ1
-       and cut the gate nets at the devices whose gates they are, with Cp
-       from an AC test at the cut. The ota1 bench still assembles its own
-       open-loop copy and is converted when the layout lands.
-     - ``tests/cutgates.test``; noise and referral benches. ota1 bench:
-       ``integ1_layout`` in ``signoff/pending``.
+     - The noise, referral and ota1 benches read $SIGNOFF_NETLIST, flatten
+       integ1 and cut the gate nets (vgp, vgn, cmctl) at the devices whose
+       gates they are, with Cp from an AC test at the cut. The ota1 bench
+       finds its devices by their terminal nets, and each figure line says
+       whether integ1 was the schematic or the extraction.
+     - ``tests/cutgates.test``, ``tests/ota1.test``; the ota1, noise and
+       referral benches on the extracted integ1 in CI.
    * - V2
      - The CPU budget did not close, with the referral runs, the model's
        decks and the extracted integ1 uncounted.
      - serious
-     - Every transient is counted in the README's CPU table. The model and
-       the extraction are later work, and their runs are not counted yet.
-     - README CPU table; ``ci_time``.
+     - Every transient is counted in the README's CPU table. The project's
+       own extraction (``layout/extract.tcl``) flattens integ1 and merges
+       parallel fingers, so the extracted integ1 holds 55 transistors (the
+       schematic's 54 and one merged pair dummy) in place of 435 fingers.
+       The model is later work, and its runs are not counted yet.
+     - README CPU table; ``transient_cost`` and ``ci_time``.
    * - V3
      - Widening the pair to halve its 1/f noise power doubles Cp, lowers the
        slew rate at the slow corner to about 32 V/us and needs more current
@@ -316,8 +320,11 @@ The findings and what was done about each are listed below.
    * - V4
      - integ1 and its leaves hold ideal capacitors, which LVS refuses.
      - serious
-     - Not done yet. It is part of drawing integ1.
-     - ``integ1_layout`` in ``signoff/pending``.
+     - integ1, ota1, sccmfb, tgate, nswitch and nswitch8 hold no ideal
+       capacitor. The estimates of the shared leaves moved to integ2, the
+       summer and the comparator bench, and integ1's own come from the
+       extraction.
+     - LVS of integ1 in ``signoff/integ1.toml``.
    * - V5
      - The 60 mV referral evidence bounds the gain only to about 25 %.
      - minor

@@ -106,6 +106,20 @@ proc cutgates::words {text number} {
 # Netlist
 # Returns a dictionary of the physical lines and of every subcircuit: its
 # ports, its cards (line number and words) and the physical lines it spans.
+# Schematic or extracted integ1 in a netlist file
+# The schematic keeps the network around ota1 in a subcircuit of its own,
+# which an extracted netlist never has.
+proc cutgates::integ1_kind {path} {
+    set subckts [dict get [read $path] subckts]
+    if {![dict exists $subckts integ1]} {
+        error "no subcircuit integ1 in $path"
+    }
+    if {[dict exists $subckts integ1_network]} {
+        return schematic
+    }
+    return extracted
+}
+
 proc cutgates::read {path} {
     if {![file readable $path]} {
         error "$path: missing"

@@ -5,6 +5,7 @@
 # tclsh dcmean.tcl ?DIR?   (DIR defaults to $SIGNOFF_DIR, else .)
 
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] cutgates.tcl]
 
 namespace eval dcmean {}
 
@@ -37,12 +38,18 @@ proc dcmean::measure {dir {target 0.5}} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "dcmean.tcl"} {
-    if {[catch {dcmean::measure [wave::directory $argv]} result]} {
+    if {[catch {
+        set dir [wave::directory $argv]
+        set source "(integ1 [cutgates::integ1_kind [file join $dir cells.spice]])"
+        set power [dict get [wave::timing [file join $dir dc_power.txt] power_mw] power_mw]
+        dcmean::measure $dir
+    } result]} {
         puts stderr "dcmean: $result"
         exit 1
     }
     lassign $result mean error count
-    puts "mean = [format %.5f $mean]"
-    puts "error = [format %.5f $error]"
-    puts "bits = $count"
+    puts "mean = [format %.5f $mean] $source"
+    puts "error = [format %.5f $error] $source"
+    puts "bits = $count $source"
+    puts "power_mw = [format %.5g $power] $source"
 }

@@ -126,6 +126,7 @@ if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
             error "the header selects KLU, which breaks .noise"
         }
         set dir [dict get $settings dir]
+        set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
         lassign [command::cut $settings {vgp vgn}] netlist cuts
         command::spiceinit $dir
         command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings $netlist
@@ -141,16 +142,16 @@ if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
     }
     lassign $result figures failures
     dict for {net devices} $cuts {
-        puts "cut $net: [join $devices { }]"
+        puts "cut $net: [join $devices { }] $source"
     }
     if {[llength $failures]} {
         foreach failure $failures {
-            puts "ERROR: $failure"
+            puts "ERROR: $failure $source"
         }
         puts "ERROR: noise figures withheld"
         exit 1
     }
     dict for {name value} $figures {
-        puts "$name = [format %.6g $value]"
+        puts "$name = [format %.6g $value] $source"
     }
 }

@@ -24,20 +24,6 @@ namespace eval ota1 {
 
 # ------------------------------------------------------------------ netlist ---
 
-# Schematic or extracted integ1
-# The schematic keeps the network around ota1 in a subcircuit of its own,
-# which an extracted netlist never has.
-proc ota1::kind {netlist} {
-    set subckts [dict get $netlist subckts]
-    if {![dict exists $subckts integ1]} {
-        error "no subcircuit integ1 in [dict get $netlist path]"
-    }
-    if {[dict exists $subckts integ1_network]} {
-        return schematic
-    }
-    return extracted
-}
-
 # Kit MOS devices of the flat cell, with their drain, gate, source and bulk
 proc ota1::mos {leaves} {
     set result [dict create]
@@ -488,7 +474,7 @@ if {[info exists argv0] && [file tail $argv0] eq "ota1.tcl"} {
     if {[catch {
         set settings [command::environment]
         set dir [dict get $settings dir]
-        set kind [ota1::kind [cutgates::read [dict get $settings netlist]]]
+        set kind [cutgates::integ1_kind [dict get $settings netlist]]
         lassign [command::cut $settings $ota1::cuts] netlist cuts
         set leaves [cutgates::flatten [cutgates::read $netlist] integ1]
         set found [ota1::devices $leaves $cuts]

@@ -91,6 +91,7 @@ if {[info exists argv0] && [file tail $argv0] eq "referral.tcl"} {
     }
     if {[catch {
         set settings [command::environment]
+        set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
         lassign [command::cut $settings {vgp vgn}] netlist cuts
         dict set settings cut_netlist $netlist
         referral::simulate $settings $template
@@ -101,8 +102,8 @@ if {[info exists argv0] && [file tail $argv0] eq "referral.tcl"} {
         exit 1
     }
     lassign $result gain cut_mean input_mean raw
-    puts "mean_cut = [format %.5f $cut_mean]"
-    puts "mean_input = [format %.5f $input_mean]"
-    puts "gain_raw = [format %.5f $raw]"
-    puts "gain = [format %.5f $gain]"
+    puts "mean_cut = [format %.5f $cut_mean] $source"
+    puts "mean_input = [format %.5f $input_mean] $source"
+    puts "gain_raw = [format %.5f $raw] $source"
+    puts "gain = [format %.5f $gain] $source"
 }

@@ -5,6 +5,7 @@
 # tclsh startup.tcl ?DIR?   (DIR defaults to $SIGNOFF_DIR, else .)
 
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] cutgates.tcl]
 
 namespace eval startup {}
 
@@ -76,12 +77,16 @@ proc startup::measure {dir {band 0.05}} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "startup.tcl"} {
-    if {[catch {startup::measure [wave::directory $argv]} result]} {
+    if {[catch {
+        set dir [wave::directory $argv]
+        set source "(integ1 [cutgates::integ1_kind [file join $dir cells.spice]])"
+        startup::measure $dir
+    } result]} {
         puts stderr "startup: $result"
         exit 1
     }
     lassign $result count final kick
-    puts "clocks = $count"
-    puts "final_cm_mv = [format %.3f [expr {$final * 1e3}]]"
-    puts "kick_cm_mv = [format %.3f [expr {$kick * 1e3}]]"
+    puts "clocks = $count $source"
+    puts "final_cm_mv = [format %.3f [expr {$final * 1e3}]] $source"
+    puts "kick_cm_mv = [format %.3f [expr {$kick * 1e3}]] $source"
 }

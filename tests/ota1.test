@@ -211,8 +211,8 @@ proc flat_devices {{path ""}} {
 }
 
 test ota1-kind "an integ1 without its network subcircuit is extracted" -body {
-    list [ota1::kind [cutgates::read [file join $cases ota1_flat.spice]]] \
-         [ota1::kind [cutgates::read [file join $here .. spice integ1.spice]]]
+    list [cutgates::integ1_kind [file join $cases ota1_flat.spice]] \
+         [cutgates::integ1_kind [file join $here .. spice integ1.spice]]
 } -result {extracted schematic}
 
 test ota1-kind-missing "a netlist without integ1 fails" -body {
@@ -220,7 +220,7 @@ test ota1-kind-missing "a netlist without integ1 fails" -body {
     set chan [open $path w]
     puts $chan ".subckt load d s\nxmn d d s s sg13_hv_nmos w=2u l=1u ng=1\n.ends load"
     close $chan
-    ota1::kind [cutgates::read $path]
+    cutgates::integ1_kind $path
 } -returnCodes error -match glob -result {no subcircuit integ1 in *}
 
 test ota1-devices "pair, tail and probes found by their nets" -body {

@@ -106,7 +106,7 @@ in the table below.
 | summer | xschem | capacitive feedforward summer, 100 fF units, weights 1 : 4 : 4, plates reset to vcm by NMOS on p2d |
 | comparator | xschem | StrongARM latch, DAC gating from the regenerated outputs, default bit on p2d, NOR latch and dout buffer |
 | clkgen | xschem | non-overlapping two-phase generator with early phases and p2d; each delay is a chain of three equal inverters into MIM capacitors |
-| integ1 | SPICE | ota1, sccmfb, switches, Cs1 = 3 pF and Ci1 = 6 pF a side |
+| integ1 | SPICE, Magic | ota1, sccmfb, switches, Cs1 = 3 pF and Ci1 = 6 pF a side; drawn, and simulated from its extraction |
 | integ2 | SPICE | ota2, sccmfb, switches, Cs2 = 0.5 pF and Ci2 = 1 pF a side |
 | shavix | SPICE | the modulator top |
 
@@ -115,19 +115,54 @@ it decides while the summer's bottom plates are still driven. The summer is
 reset on p2d, a fixed delay after p2, and an undecided comparator is tipped
 to +1 at p2d, so the DAC and dout always carry the same bit.
 
-## 4. Tools and set-up
+## 4. Layout of the first integrator
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45
+integ1 is drawn by three Magic scripts from the kit's device generators and
+explicit paint: `layout/ota1.tcl` and `layout/integ1_network.tcl` each draw a
+cell, and `layout/integ1.tcl` places the network above the OTA on a common
+differential axis and joins them across a routing channel. `make layout`
+builds the GDS and the project's own extraction into `build/layout`, and
+`make layout-png` renders the picture below with KLayout
+(`scripts/render_layout.py`; the PNG is generated and committed).
+
+![integ1 layout](doc/integ1_layout.png)
+
+The layout has the properties below, read from the build of the commit
+named in section 1.
+
+| Property | Value |
+|---|---|
+| size | 340.0 x 483.8 um (0.164 mm^2) |
+| capacitor array | 8 x 8 units of 18.2 um: Cs1 in the centre rows, Ci1 around it, a ring of 28 dummies on vss, P side left |
+| input pair | one row of 256 fingers of 25 um in ABBA groups, a shorted dummy at each end, in its own well on the tail |
+| folding sources, cascodes | interdigitated pairs |
+| extracted devices | 55 transistors (435 fingers merged), 68 MIM units, 436 wiring capacitors |
+| wiring on each virtual ground | 0.46 pF, 0.21 pF of it to the pair's well |
+
+The benches simulate `build/layout/integ1.spice`, written by
+`layout/extract.tcl`. It flattens integ1 before extraction, extracts
+capacitance only, and merges the parallel fingers of each device into one
+device with a multiplier, because each finger would otherwise be evaluated
+on its own in every transient. signoff checks that this netlist matches the
+schematic. `signoff/integ1.toml` holds the drawn integrator to zero DRC
+errors in the kit's KLayout deck, an LVS match, and one row on integ1 alone
+(`integ1_step`), and plants one layout fault, a missing TopVia1 on vgp,
+which LVS catches.
+
+## 5. Tools and set-up
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45
 with the kit's OSDI models, tclsh with tcllib, GNU make, and `signoff`, the
 sign-off command installed on the machine. `signoff` runs every bench at the
 corners of the specification and judges each figure. Only a run whose last
 line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the list in `signoff/pending`, which CI prints.
 
-Two commands cover normal use:
+Three commands cover normal use:
 
+    make layout  # integ1's GDS and extracted netlist in build/layout
     make dc      # main job: the modulator at tt with a half-scale DC input, in each mode
-    make test    # netlists, measurement tests, signoff run on every configuration, pending list
+    make test    # netlists, layout, measurement tests, signoff run on every configuration, pending list
 
 `make crossings` runs the block benches at the six crossing corners of
 `signoff/crossings/crossings.toml` and writes their output to `runs/`.
@@ -147,7 +182,7 @@ integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
 A looser step control lets ngspice stop with "timestep too small" after a
 failed Newton iteration (design notes 1.27 to 1.29).
 
-## 5. Bench CPU times
+## 6. Bench CPU times
 
 Each figure below is the wall time of one single-threaded ngspice run in
 the CI run above, with eight runs sharing eight cores, so it is close to the
@@ -170,7 +205,7 @@ Shavix architecture, section 4. CI took 33 minutes on eight cores, over
 the 30-minute aim, and its 235 CPU minutes would take about 118 minutes on
 two cores. Both are listed in `signoff/pending`.
 
-## 6. Open items
+## 7. Open items
 
 Every figure not yet met, and every part of the specification not built yet,
 is listed in `signoff/pending` with its reason. The design review of the
