@@ -515,3 +515,14 @@ The network's switches are drawn with gate vias off and gates taken out on
 Metal1. The latch-up rule LU.b needs a substrate or well tie within 20 um
 of each active, so the OTA's pair and tail use 25 um fingers in place of
 50 um (128 fingers a side in place of 64), with the same total width.
+
+1.40 Looser reltol in the modulator transients
+----------------------------------------------
+
+A 24-clock profile of the dc bench at tt in the audio mode took 53 s of CPU
+with the extracted integ1 against 52 s with the schematic, and 39 s at
+reltol = 2e-3 in place of 1e-3 (13,700 and 9,700 time points). With 2e-3 the
+288-clock listening-mode runs stopped with "timestep too small" at the
+supply node at tt (19.2 us) and at fast (103 us), while the audio-mode runs
+finished. The harness stays at reltol = 1e-3. A longer step limit (a 15th
+of the audio clock) stopped the audio run at tt after 1.9 us.
