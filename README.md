@@ -23,45 +23,49 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit 0b7c442 with an empty HOME, on 2026-12-23, which took
-1,981 s on eight cores. Every figure is from a schematic simulation in
-ngspice with estimated wire loads; no layout is extracted yet. Each gives
-the worst value over the corners run (tt, slow = ss 3.0 V -20 C, fast =
-ff 3.6 V 85 C) and both modes unless the row says otherwise. The
-small-signal and noise figures come from static configurations and are
-estimates for a clocked circuit.
+clone of commit b1d3304 with an empty HOME, on 2026-12-23, which took
+2,493 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice. The
+first integrator is simulated from its extracted layout wherever a bench
+holds it (marked extracted below, with every other block from its
+schematic and estimated wire loads); the rows marked schematic hold no
+integ1. Each gives the worst value over the corners run (tt, slow = ss
+3.0 V -20 C, fast = ff 3.6 V 85 C) and both modes unless the row says
+otherwise. The small-signal and noise figures come from static
+configurations and are estimates for a clocked circuit.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dc_tt, mean error at half scale (tt) | at most 0.02 | 0 | tt, both modes | met |
-| dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 | 18 of 18 runs finished | met |
-| power_audio | at most 5 mW | 4.69 mW | tt | met |
-| power_listen | at most 1.5 mW | 1.23 mW | tt | met |
-| startup | at most 32 clocks | 10 clocks | fast audio | met |
-| ota1_gain | at least 60 dB | 81.4 dB | fast listening | met |
-| ota1_pm | at least 60 deg | 71.3 deg | slow audio | met |
-| ota1_cm_pm | at least 60 deg | 80.0 deg | slow audio | met |
-| ota2_gain | at least 60 dB | 70.8 dB | slow listening | met |
-| ota2_pm | at least 60 deg | 96.3 deg | fast listening | met |
-| ota2_cm_pm | at least 60 deg | 75.5 deg | fast audio | met |
-| noise_integ1, .noise estimate | at most 20 nV/rtHz | 21.6 nV/rtHz | fast (tt 18.5, slow 16.8) | unmet, pending |
-| referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.010 | tt audio | met |
-| sndr_audio, sndr_listen, agree (model) | 86 dB, 80 dB, 0.02 | not built | | pending |
-| clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | met |
-| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | met |
-| clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | met |
-| comparator_slack_1mv, _100uv | at least 0 ns | 11.8 ns | ss 3.0 V 85 C | met |
-| comparator_sign, comparator_overlap | 0 | 0 | every corner and ss 3.0 V 85 C | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| dc_tt, mean error at half scale (tt) | at most 0.02 | 0 | tt, both modes | extracted integ1 | met |
+| dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 | 18 of 18 runs finished | extracted integ1 | met |
+| power_audio | at most 5 mW | 4.74 mW | tt | extracted integ1 | met |
+| power_listen | at most 1.5 mW | 1.24 mW | tt | extracted integ1 | met |
+| startup | at most 32 clocks | 11 clocks | fast audio | extracted integ1 | met |
+| ota1_gain | at least 60 dB | 81.4 dB | fast listening | extracted integ1 | met |
+| ota1_pm | at least 60 deg | 64.6 deg | slow audio | extracted integ1 | met |
+| ota1_cm_pm | at least 60 deg | 83.8 deg | slow audio | extracted integ1 | met |
+| ota2_gain | at least 60 dB | 70.8 dB | slow listening | schematic | met |
+| ota2_pm | at least 60 deg | 96.3 deg | fast listening | schematic | met |
+| ota2_cm_pm | at least 60 deg | 75.5 deg | fast audio | schematic | met |
+| noise_integ1, .noise estimate | at most 20 nV/rtHz | 21.4 nV/rtHz | fast (tt 18.2, slow 16.5) | extracted integ1 | unmet, pending |
+| referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.017 | tt audio | extracted integ1 | met |
+| integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.9024 V | fast audio | extracted integ1 alone | met |
+| integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
+| sndr_audio, sndr_listen, agree (model) | 86 dB, 80 dB, 0.02 | not built | | | pending |
+| clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | schematic | met |
+| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | schematic | met |
+| clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | schematic | met |
+| comparator_slack_1mv, _100uv | at least 0 ns | 11.8 ns | ss 3.0 V 85 C | schematic | met |
+| comparator_sign, comparator_overlap | 0 | 0 | every corner and ss 3.0 V 85 C | schematic | met |
 
 The same run printed these figures beside the rows. The noise bench read a
-white density of 5.1 nV/rtHz, a p2 noise bandwidth of 75 MHz, 37 nV/rtHz
-from 20 Hz to 4 kHz and Cp = 5.1 pF from an AC test at the cut (tt); the
-hold-phase figure referred to the modulator input, kept for reference, was
-56 nV/rtHz. The ota1 bench read a slew rate of 44.4 V/us at the slow corner
-in the audio mode (50.5 at tt) and a device gate capacitance of 2.7 pF.
-The referral bench read a gain of 1.010 after the window correction of
-design note 1.25. The run ended SIGNOFF OPEN, with every failing item on the
-pending list.
+white density of 4.8 nV/rtHz, a p2 noise bandwidth of 75 MHz, 36 nV/rtHz
+from 20 Hz to 4 kHz, Cp = 5.1 pF from an AC test at the cut and 0.46 pF of
+extracted wiring on each virtual ground (tt); the hold-phase figure
+referred to the modulator input, kept for reference, was 57 nV/rtHz. The
+ota1 bench read a slew rate of 44.2 V/us at the slow corner in the audio
+mode (50.0 at tt). The referral bench read a gain of 1.017 after the window
+correction of design note 1.25. Every failing item is on the pending list.
 
 The block benches were also run outside CI at the crossings of the ranges
 (`make crossings`, figures in `runs/`, on the circuits before the
