@@ -526,3 +526,17 @@ reltol = 2e-3 in place of 1e-3 (13,700 and 9,700 time points). With 2e-3 the
 supply node at tt (19.2 us) and at fast (103 us), while the audio-mode runs
 finished. The harness stays at reltol = 1e-3. A longer step limit (a 15th
 of the audio clock) stopped the audio run at tt after 1.9 us.
+
+1.41 CPU time of a whole-modulator run on a core of its own
+-----------------------------------------------------------
+
+The dc runs of the CI run on b1d3304 took 11.2 to 12.9 minutes of wall time
+with eight runs on eight cores. Two 288-clock dc runs at tt, each pinned to
+a core of its own, took 751.7 s (audio) and 840.8 s (listening) of CPU, so
+the wall times of CI are close to CPU times and CI needs about 320 CPU
+minutes in all. In a 24-clock run three quarters of the 390 time points a
+clock fall in the 12 ns after each edge of clk, where the clock generator's
+delay chains, the switches and the comparator move. trtol = 3 and 4 cut the
+Newton iterations of that profile by 14 and 24 %, too little to bring CI
+within 120 minutes on two cores, and their effect on the stops was not
+tried over full runs.

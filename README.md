@@ -68,13 +68,16 @@ mode (50.0 at tt). The referral bench read a gain of 1.017 after the window
 correction of design note 1.25. Every failing item is on the pending list.
 
 The block benches were also run outside CI at the crossings of the ranges
-(`make crossings`, figures in `runs/`, on the circuits before the
-bottom-plate resets of design note 1.30): ss and ff at both temperature ends
-and supply ends, and ss against bcs and ff against wcs passives. Every
-clock generator, comparator, ota1 and ota2 row is met there except the
-ota1 bench at ss, 3.0 V, 85 C in the audio mode, whose common mode is still
-settling, and noise_integ1 exceeds 20 nV/rtHz at every 85 C crossing. Both
-are listed in `signoff/pending`.
+(`make crossings`, figures in `runs/`, with the extracted integ1 of the
+same commit): ss and ff at both temperature ends and supply ends, and ss
+against bcs and ff against wcs passives. Every clock generator, comparator,
+ota1, ota2 and integ1_step row is met there (integ1_step at -0.8965 V at
+ss, 3.0 V, 85 C, the nearest to its limit), and noise_integ1 exceeds
+20 nV/rtHz at ss and ff at 3.0 V and 85 C, which is listed in
+`signoff/pending`. In the first pass integ1_step had no row in the
+crossings configuration and so no mode, and ngspice stopped on the
+undefined parameter; the rows were added and the bench run again, and both
+passes are kept in `runs/`.
 
 ## 2. Ports
 
@@ -189,25 +192,29 @@ failed Newton iteration (design notes 1.27 to 1.29).
 ## 6. Bench CPU times
 
 Each figure below is the wall time of one single-threaded ngspice run in
-the CI run above, with eight runs sharing eight cores, so it is close to the
-run's CPU time. The run used 235 CPU minutes in all.
+the CI run named in section 1, with eight runs sharing eight cores. Two dc
+runs at tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU
+minutes, so these wall times are close to CPU times, and the runs add up to
+about 320 CPU minutes.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 8.9 to 10.7 |
-| referral, two 288-clock transients side by side | 1 | 9.8 |
-| startup, 64 clocks | 6 | 2.2 to 2.6 |
-| ota1 | 6 | 0.7 to 0.8 |
-| ota2 | 6 | 0.2 to 0.3 |
-| noise | 3 | 0.2 to 0.3 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 11.2 to 12.9 |
+| referral, two 288-clock transients side by side | 1 | 12.2 |
+| startup, 64 clocks | 6 | 2.6 to 3.0 |
+| ota1 | 6 | 0.6 to 0.7 |
+| ota2 | 6 | 0.3 to 0.4 |
+| noise | 3 | 0.4 to 0.5 |
 | comparator | 4 | 0.3 |
 | clkgen | 2 | 0.2 |
+| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.1 |
 
-A 288-clock run takes 1,650 to 2,100 Newton iterations a clock on 218
-transistors, so it costs 9 to 11 CPU minutes against the 6 planned in the
-Shavix architecture, section 4. CI took 33 minutes on eight cores, over
-the 30-minute aim, and its 235 CPU minutes would take about 118 minutes on
-two cores. Both are listed in `signoff/pending`.
+A 288-clock run takes about 1,350 Newton iterations and 390 time points a
+clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
+planned in the Shavix architecture, section 4. CI took 42 minutes on eight
+cores, over the 30-minute aim, and would take about 160 minutes on two
+cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
+analysis in design notes 1.40 and 1.41.
 
 ## 7. Open items
 
