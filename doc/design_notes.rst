@@ -540,3 +540,14 @@ delay chains, the switches and the comparator move. trtol = 3 and 4 cut the
 Newton iterations of that profile by 14 and 24 %, too little to bring CI
 within 120 minutes on two cores, and their effect on the stops was not
 tried over full runs.
+
+1.42 trtol = 4 in the modulator transients
+------------------------------------------
+
+trtol = 3.5 had stopped a listening-mode run at clock 247 on the first
+clock generator (note 1.4). On the present circuit with the extracted
+integ1, the six nominal dc runs (tt, slow and fast, both modes) all
+finished 288 clocks at trtol = 4, in 8.7 to 10.1 minutes of wall time with
+six runs on eight cores, against 11.2 to 12.9 at trtol = 2 in CI, with the
+same means (0 to 0.0078) and the power at tt within 0.1 %. The harness now
+runs at trtol = 4.

@@ -185,7 +185,7 @@ shared leaves are held by integ2, the summer and the comparator bench.
 
 The whole-modulator benches (dc, startup, referral) share
 `benches/modulator.inc` and `benches/modulator.ctl`. They run trapezoidal
-integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
+integration at reltol = 1e-3 and trtol = 4 with KLU and a 3.9 ns step limit.
 A looser step control lets ngspice stop with "timestep too small" after a
 failed Newton iteration (design notes 1.27 to 1.29).
 
