@@ -9,13 +9,12 @@
 
 * solver
 * reltol = 1e-3 takes less than half the CPU time of the 1e-4 that the
-* small-signal benches use, and 2e-3 stops listening-mode runs. trtol = 4
-* holds the time step where a clock generator stage crosses a gate
-* threshold, because a Newton failure there can stop the run; the default
-* of 7 stops most runs. The step is held to a 25th of the audio clock in
-* both modes, because the listening mode's quiet periods otherwise let it
-* grow to 15 ns ahead of a clock edge.
-.options method=trap reltol=1e-3 trtol=4 klu
+* small-signal benches use, and 2e-3 stops listening-mode runs. trtol = 2
+* keeps the time step short where a clock generator stage crosses a gate
+* threshold, because a Newton failure there can stop the run. The step is
+* held to a 25th of the audio clock in both modes, because the listening
+* mode's quiet periods otherwise let it grow to 15 ns ahead of a clock edge.
+.options method=trap reltol=1e-3 trtol=2 klu
 
 * timing
 .param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}

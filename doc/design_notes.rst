@@ -548,6 +548,9 @@ trtol = 3.5 had stopped a listening-mode run at clock 247 on the first
 clock generator (note 1.4). On the present circuit with the extracted
 integ1, the six nominal dc runs (tt, slow and fast, both modes) all
 finished 288 clocks at trtol = 4, in 8.7 to 10.1 minutes of wall time with
-six runs on eight cores, against 11.2 to 12.9 at trtol = 2 in CI, with the
-same means (0 to 0.0078) and the power at tt within 0.1 %. The harness now
-runs at trtol = 4.
+six runs on eight cores, against 11.2 to 12.9 at trtol = 2 in CI. The mean
+errors were 0 except 0.0078 (one bit in 256) at tt in the audio mode,
+where trtol = 2 gave 0, and the power at tt moved by less than 0.1 %. In
+the CI run on 892f27e, the second mismatch sample at the slow corner in the
+listening mode then stopped with "timestep too small" at the supply node
+at 1.6 us, so the harness went back to trtol = 2.

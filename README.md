@@ -185,7 +185,7 @@ shared leaves are held by integ2, the summer and the comparator bench.
 
 The whole-modulator benches (dc, startup, referral) share
 `benches/modulator.inc` and `benches/modulator.ctl`. They run trapezoidal
-integration at reltol = 1e-3 and trtol = 4 with KLU and a 3.9 ns step limit.
+integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
 A looser step control lets ngspice stop with "timestep too small" after a
 failed Newton iteration (design notes 1.27 to 1.29).
 
@@ -214,7 +214,7 @@ clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
 planned in the Shavix architecture, section 4. CI took 42 minutes on eight
 cores, over the 30-minute aim, and would take about 160 minutes on two
 cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
-analysis in design notes 1.40 and 1.41.
+analysis in design notes 1.40 to 1.42.
 
 ## 7. Open items
 
