@@ -23,8 +23,8 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit b1d3304 with an empty HOME, on 2026-12-23, which took
-2,493 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+clone of commit a672809 with an empty HOME, on 2026-12-23, which took
+2,745 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
 SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice. The
 first integrator is simulated from its extracted layout wherever a bench
 holds it (marked extracted below, with every other block from its
@@ -195,24 +195,24 @@ Each figure below is the wall time of one single-threaded ngspice run in
 the CI run named in section 1, with eight runs sharing eight cores. Two dc
 runs at tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU
 minutes, so these wall times are close to CPU times, and the runs add up to
-about 320 CPU minutes.
+about 310 CPU minutes.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 11.2 to 12.9 |
-| referral, two 288-clock transients side by side | 1 | 12.2 |
-| startup, 64 clocks | 6 | 2.6 to 3.0 |
-| ota1 | 6 | 0.6 to 0.7 |
-| ota2 | 6 | 0.3 to 0.4 |
-| noise | 3 | 0.4 to 0.5 |
-| comparator | 4 | 0.3 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 10.8 to 15.4 |
+| referral, two 288-clock transients side by side | 1 | 10.8 |
+| startup, 64 clocks | 6 | 2.7 to 3.0 |
+| ota1 | 6 | 0.8 to 0.9 |
+| ota2 | 6 | 0.4 to 0.5 |
+| noise | 3 | 0.5 to 0.6 |
+| comparator | 4 | 0.3 to 0.4 |
 | clkgen | 2 | 0.2 |
-| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.1 |
+| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.5 |
 
 A 288-clock run takes about 1,350 Newton iterations and 390 time points a
 clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
-planned in the Shavix architecture, section 4. CI took 42 minutes on eight
-cores, over the 30-minute aim, and would take about 160 minutes on two
+planned in the Shavix architecture, section 4. CI took 46 minutes on eight
+cores, over the 30-minute aim, and would take about 155 minutes on two
 cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
 analysis in design notes 1.40 to 1.42.
 
