@@ -32,28 +32,29 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # ------------------------------------------------------------------ layout ---
 layout: build/layout/integ1.spice
 
+# One Magic script run in its folder, $(1) the script and $(2) the folder.
+# Magic goes on after a script error, so its log is searched for one.
+define magic_run
+(cd $(2) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl \
+    </dev/null >$(1).log 2>&1); \
+! grep -i 'error' $(2)/$(1).log || { echo "$(2)/$(1).log: Magic reported an error"; exit 1; }
+endef
+
 # Each cell is drawn in a folder of its own, so the generated devices of one
 # script never overwrite those of another, and integ1.tcl reads their GDS.
-# Magic goes on after a script error, so its log is searched for one.
 build/layout/integ1.gds: $(patsubst %,layout/%.tcl,$(LAYOUT))
 	@rm -rf $(addprefix $(@D)/,$(LAYOUT)) $@ && mkdir -p $(@D)
 	@for script in $(LAYOUT); do \
 	    echo "magic layout/$$script.tcl"; \
 	    mkdir -p $(@D)/$$script; \
-	    (cd $(@D)/$$script && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$script.tcl \
-	        </dev/null >$$script.log 2>&1); \
-	    ! grep -i 'error' $(@D)/$$script/$$script.log \
-	        || { echo "$(@D)/$$script/$$script.log: Magic reported an error"; exit 1; }; \
+	    $(call magic_run,$$script,$(@D)/$$script); \
 	done
 	@cp $(@D)/integ1/integ1.gds $@
 
 build/layout/integ1.spice: build/layout/integ1.gds layout/extract.tcl
 	@rm -f $@
 	@mkdir -p $(@D)/extract
-	@(cd $(@D)/extract && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
-	    </dev/null >extract.log 2>&1)
-	@! grep -i 'error' $(@D)/extract/extract.log \
-	    || { echo "$(@D)/extract/extract.log: Magic reported an error"; exit 1; }
+	@$(call magic_run,extract,$(@D)/extract)
 	@cp $(@D)/extract/integ1.spice $@
 	@grep 'integ1.spice:' $(@D)/extract/extract.log
 

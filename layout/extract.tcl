@@ -25,25 +25,23 @@ ext2spice subcircuit top on
 ext2spice -o integ1_flat.spice
 
 # ports in the schematic's order
-set chan [open ../../../spice/integ1.spice r]
-set schematic [read $chan]
-close $chan
-if {![regexp {\.subckt integ1 ([^\n]*(?:\n\+[^\n]*)*)} $schematic -> order]} {
-    error "spice/integ1.spice: no subcircuit integ1"
+proc subckt_ports {path name} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set pattern [format {(?:^|\n)(\.subckt %s ([^\n]*(?:\n\+[^\n]*)*))} $name]
+    if {![regexp $pattern $text -> line ports]} {
+        error "$path: no subcircuit $name"
+    }
+    return [list $text $line [string map {"\n+" " "} $ports]]
 }
-set order [string map {"\n+" " "} $order]
 
-set chan [open integ1_flat.spice r]
-set text [read $chan]
-close $chan
-if {![regexp {\n\.subckt integ1_flat ([^\n]*(?:\n\+[^\n]*)*)} $text line ports]} {
-    error "integ1_flat.spice: no subcircuit integ1_flat"
-}
-set ports [string map {"\n+" " "} $ports]
+set order [lindex [subckt_ports ../../../spice/integ1.spice integ1] 2]
+lassign [subckt_ports integ1_flat.spice integ1_flat] text line ports
 if {[lsort $ports] ne [lsort $order]} {
     error "integ1 ports differ: layout {[lsort $ports]}, schematic {[lsort $order]}"
 }
-set text [string map [list $line "\n.subckt integ1 [join $order]"] $text]
+set text [string map [list $line ".subckt integ1 [join $order]"] $text]
 set chan [open integ1.spice w]
 puts -nonewline $chan $text
 close $chan

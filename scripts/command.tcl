@@ -161,6 +161,32 @@ proc command::variant {dir deck variant cards control} {
     close $chan
 }
 
+# Output of a command bench
+# Every line names the integ1 the bench read. The context lines come before
+# any failure and the notes after; a failure withholds every figure and
+# exits non-zero.
+proc command::report {bench source cuts figures failures {context {}} {notes {}}} {
+    dict for {net devices} $cuts {
+        puts "cut $net: [join $devices { }] $source"
+    }
+    dict for {name value} $context {
+        puts "$name: $value $source"
+    }
+    if {[llength $failures]} {
+        foreach failure $failures {
+            puts "ERROR: $failure $source"
+        }
+        puts "ERROR: $bench figures withheld"
+        exit 1
+    }
+    dict for {name value} $notes {
+        puts "$name: $value $source"
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value] $source"
+    }
+}
+
 proc command::check_log {path} {
     if {![file readable $path]} {
         error "$path: missing"

@@ -22,20 +22,22 @@ namespace eval noise {
 }
 
 # Wiring capacitance of the virtual grounds, mean of the nets
-# The capacitor cards of the cut netlist that touch each net, in farads.
+# The capacitor cards of integ1 in the cut netlist that touch each net, in
+# farads.
 proc noise::wiring {netlist nets} {
-    set chan [open $netlist r]
-    set lines [split [::read $chan] \n]
-    close $chan
+    set subckts [dict get [cutgates::read $netlist] subckts]
+    if {![dict exists $subckts integ1]} {
+        error "$netlist: no subcircuit integ1"
+    }
     set scale {f 1e-15 p 1e-12 n 1e-9 a 1e-18 u 1e-6}
     set total 0.0
     foreach net $nets {
-        foreach line $lines {
-            set words [regexp -all -inline {\S+} $line]
+        foreach card [dict get $subckts integ1 cards] {
+            lassign $card line words
             if {[llength $words] < 4 || ![string match -nocase c* [lindex $words 0]]} continue
             if {$net ni [lrange $words 1 2]} continue
             if {![regexp -nocase {^([0-9.eE+-]+)([fpnau]?)$} [lindex $words 3] -> number unit]} {
-                error "$netlist: no value in \"$line\""
+                error "$netlist:$line: no value in \"$words\""
             }
             set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
             set total [expr {$total + $number * $factor}]
@@ -141,17 +143,5 @@ if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
         exit 1
     }
     lassign $result figures failures
-    dict for {net devices} $cuts {
-        puts "cut $net: [join $devices { }] $source"
-    }
-    if {[llength $failures]} {
-        foreach failure $failures {
-            puts "ERROR: $failure $source"
-        }
-        puts "ERROR: noise figures withheld"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.6g $value] $source"
-    }
+    command::report noise $source $cuts $figures $failures
 }

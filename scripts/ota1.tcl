@@ -489,22 +489,6 @@ if {[info exists argv0] && [file tail $argv0] eq "ota1.tcl"} {
         exit 1
     }
     lassign $result figures notes failures
-    set source "(integ1 $kind)"
-    dict for {net devices} $cuts {
-        puts "cut $net: [join $devices { }] $source"
-    }
-    puts "tail: [join [dict get $found tail] { }] $source"
-    if {[llength $failures]} {
-        foreach failure $failures {
-            puts "ERROR: $failure $source"
-        }
-        puts "ERROR: ota1 figures withheld"
-        exit 1
-    }
-    dict for {name value} $notes {
-        puts "$name: $value $source"
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.6g $value] $source"
-    }
+    command::report ota1 "(integ1 $kind)" $cuts $figures $failures \
+        [dict create tail [join [dict get $found tail] { }]] $notes
 }

@@ -146,6 +146,15 @@ test noise-wiring "wiring capacitance of the two virtual grounds, mean" -body {
     format %.4g [noise::wiring $path {vgp vgn}]
 } -result 2.25e-13
 
+test noise-wiring-other-cells "capacitors of other cells on a net of the same name are left out" -body {
+    set path $scratch/wiring_cells.spice
+    set chan [open $path w]
+    puts $chan ".subckt integ1 vgp vgn vss\nC1 vgp vss 100f\nC2 vgn vss 100f\n.ends"
+    puts $chan ".subckt other vgp vss\nC9 vgp vss 1p\n.ends"
+    close $chan
+    format %.4g [noise::wiring $path {vgp vgn}]
+} -result 1e-13
+
 test noise-gain-wiring "wiring on the network side raises the expected gain" -body {
     write_bench $scratch/wired 1.6
     lassign [noise::measure $scratch/wired 10.24e6 0.613e-12] figures failures
@@ -155,7 +164,7 @@ test noise-gain-wiring "wiring on the network side raises the expected gain" -bo
 test noise-wiring-garbled "a capacitor with no value fails" -body {
     set path $scratch/wiring_bad.spice
     set chan [open $path w]
-    puts $chan "C1 vgp vss 100ff"
+    puts $chan ".subckt integ1 vgp vss\nC1 vgp vss 100ff\n.ends"
     close $chan
     noise::wiring $path {vgp vgn}
 } -returnCodes error -match glob -result {*no value*}
