@@ -554,3 +554,12 @@ where trtol = 2 gave 0, and the power at tt moved by less than 0.1 %. In
 the CI run on 892f27e, the second mismatch sample at the slow corner in the
 listening mode then stopped with "timestep too small" at the supply node
 at 1.6 us, so the harness went back to trtol = 2.
+
+1.43 integ1_step without a mode at the crossings
+------------------------------------------------
+
+The first crossings run with integ1_step listed among the benches of the
+crossings configuration gave no row for it, so signoff set no speed and
+ngspice stopped on the undefined parameter at every crossing. The row was
+added to the crossings configuration, with the audio mode as in
+signoff/integ1.toml, and the bench met it at all six crossings.
