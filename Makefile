@@ -15,7 +15,7 @@ JOBS     ?= $(shell nproc)
 CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step
 LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists layout layout-png dc unit test crossings clean
+.PHONY: all netlists layout layout-png dc model-lint unit test crossings clean
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
@@ -69,7 +69,13 @@ dc: netlists
 	signoff sim signoff/shavix.toml dc --corner tt --samples 0
 
 # ------------------------------------------------------------------- tests ---
-unit:
+MODEL := model/shavix_model.sv model/shavix_model_tb.sv
+
+# --timing lets Verilator accept the delays of the testbench
+model-lint:
+	verilator --lint-only -Wall --timing --top-module shavix_model_tb $(MODEL)
+
+unit: model-lint
 	tclsh tests/all.tcl
 
 test: netlists layout unit

@@ -175,6 +175,10 @@ Three commands cover normal use:
 `signoff/crossings/crossings.toml` and writes their output to `runs/`.
 CI runs `.ci/run`, which installs make, tcl and tcllib and calls
 `make test`.
+`make unit` first runs `make model-lint`, a Verilator lint of the loop
+model in `model/`, and its tests compile and run the model with Icarus
+Verilog (iverilog and vvp), so both simulators and `patch` must be on the
+PATH as well.
 
 The ota1, noise and referral benches are commands that flatten integ1 and
 cut OTA1's gates (`scripts/cutgates.tcl`), so they run on the schematic and
