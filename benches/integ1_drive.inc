@@ -18,9 +18,10 @@ rrefn  refns  refn   20
 
 * Input at -0.6 V differential. It reaches v1 only on the clock that fires
 * the DAC, where it makes the largest step, 0.45 V a side.
-vinp   inps   0      dc {vcm - vfs / 4} pwl(0 0 {tramp} {vcm - vfs / 4})
+.param xstep = {-vfs / 2}
+vinp   inps   0      dc {vcm + xstep / 2} pwl(0 0 {tramp} {vcm + xstep / 2})
 rinp   inps   inp    200
-vinn   inns   0      dc {vcm + vfs / 4} pwl(0 0 {tramp} {vcm + vfs / 4})
+vinn   inns   0      dc {vcm - xstep / 2} pwl(0 0 {tramp} {vcm - xstep / 2})
 rinn   inns   inn    200
 
 * ----------------------------------------------------------------- phases ---

@@ -9,9 +9,12 @@ module shavix_model #(
     parameter real W1      = 4.0,
     parameter real W2      = 4.0,
     parameter real VFS     = 1.2,
-    parameter real GAIN    = 1e12,
-    parameter real FALL    = 0.0,
-    parameter real SWING   = 1.0,
+    parameter real GAIN1   = 1e12,
+    parameter real FALL1   = 0.0,
+    parameter real SWING1  = 1.0,
+    parameter real GAIN2   = 1e12,
+    parameter real FALL2   = 0.0,
+    parameter real SWING2  = 1.0,
     parameter real SETTLE  = 1.0,
     parameter real SLEW    = 0.0,
     parameter real KTC_RMS = 0.0,
@@ -46,12 +49,13 @@ module shavix_model #(
     endfunction
 
     // OTA gain at an output swing
-    // The gain is held at GAIN/1000, and never below 1, so the leak term
-    // B/A stays bounded when FALL and a large swing would take the gain to zero.
-    function automatic real gain(input real v);
+    // The gain is held at a thousandth of its peak, and never below 1, so the
+    // leak term B/A stays bounded where the fall would take the gain to zero.
+    function automatic real gain(input real v, input real peak, input real fall,
+                                 input real swing);
         real floor, value;
-        floor = GAIN / 1000.0 > 1.0 ? GAIN / 1000.0 : 1.0;
-        value = GAIN * (1.0 - FALL * (v / SWING) ** 2);
+        floor = peak / 1000.0 > 1.0 ? peak / 1000.0 : 1.0;
+        value = peak * (1.0 - fall * (v / swing) ** 2);
         return value > floor ? value : floor;
     endfunction
 
@@ -86,8 +90,8 @@ module shavix_model #(
             // Integrators
             u  = x + ktc + ota - level(decision) * VFS;
             d  = B1 * u;
-            v1 <= v1 * (1.0 - B1 / gain(v1)) + d * (SETTLE - SLEW * d * d);
-            v2 <= v2 * (1.0 - B2 / gain(v2)) + B2 * v1;
+            v1 <= v1 * (1.0 - B1 / gain(v1, GAIN1, FALL1, SWING1)) + d * (SETTLE - SLEW * d * d);
+            v2 <= v2 * (1.0 - B2 / gain(v2, GAIN2, FALL2, SWING2)) + B2 * v1;
             y  <= decision;
         end
     end

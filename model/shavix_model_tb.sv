@@ -15,9 +15,12 @@ module shavix_model_tb #(
     parameter real W1        = 4.0,
     parameter real W2        = 4.0,
     parameter real VFS       = 1.2,
-    parameter real GAIN      = 1e12,
-    parameter real FALL      = 0.0,
-    parameter real SWING     = 1.0,
+    parameter real GAIN1     = 1e12,
+    parameter real FALL1     = 0.0,
+    parameter real SWING1    = 1.0,
+    parameter real GAIN2     = 1e12,
+    parameter real FALL2     = 0.0,
+    parameter real SWING2    = 1.0,
     parameter real SETTLE    = 1.0,
     parameter real SLEW      = 0.0,
     parameter real KTC_RMS   = 0.0,
@@ -42,7 +45,8 @@ module shavix_model_tb #(
 
     shavix_model #(
         .B1(B1), .B2(B2), .W0(W0), .W1(W1), .W2(W2), .VFS(VFS),
-        .GAIN(GAIN), .FALL(FALL), .SWING(SWING), .SETTLE(SETTLE), .SLEW(SLEW),
+        .GAIN1(GAIN1), .FALL1(FALL1), .SWING1(SWING1),
+        .GAIN2(GAIN2), .FALL2(FALL2), .SWING2(SWING2), .SETTLE(SETTLE), .SLEW(SLEW),
         .KTC_RMS(KTC_RMS), .OTA_RMS(OTA_RMS), .OFFSET(OFFSET), .HYST(HYST), .SEED(SEED)
     ) model (
         .clock(clock), .reset(reset), .x(x), .y(y), .v1(v1), .v2(v2)

@@ -5,7 +5,7 @@
 namespace eval loop {
     variable model [file normalize [file join [file dirname [info script]] .. model]]
     variable reals {
-        DC AMPLITUDE CYCLES B1 B2 W0 W1 W2 VFS GAIN FALL SWING SETTLE SLEW
+        DC AMPLITUDE CYCLES B1 B2 W0 W1 W2 VFS GAIN1 FALL1 SWING1 GAIN2 FALL2 SWING2 SETTLE SLEW
         KTC_RMS OTA_RMS OFFSET HYST
     }
     variable integers {CLOCKS SEED}

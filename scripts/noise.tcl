@@ -121,27 +121,31 @@ proc noise::measure {dir fs wiring} {
     return [list $figures $failures]
 }
 
+# Both noise decks in the run folder of a command bench
+# Returns the figures, the failed checks, the cuts and the integ1 it read.
+proc noise::run {settings} {
+    if {[regexp -nocase {\mklu\M} [dict get $settings options]]} {
+        error "the header selects KLU, which breaks .noise"
+    }
+    set dir [dict get $settings dir]
+    set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
+    lassign [command::cut $settings {vgp vgn}] netlist cuts
+    command::spiceinit $dir
+    command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings $netlist
+    command::ngspice $dir noise.sp noise.log
+    command::variant $dir noise.sp noise_cp.sp [command::nodeset $dir noise.sp] \
+        [file join $command::root benches noise_cp.ctl]
+    command::ngspice $dir noise_cp.sp noise_cp.log
+    set fs [expr {[dict get $settings speed] > 0.5 ? 10.24e6 : 2.56e6}]
+    lassign [measure $dir $fs [wiring $netlist {vgp vgn}]] figures failures
+    return [list $figures $failures $cuts $source]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
-    if {[catch {
-        set settings [command::environment]
-        if {[regexp -nocase {\mklu\M} [dict get $settings options]]} {
-            error "the header selects KLU, which breaks .noise"
-        }
-        set dir [dict get $settings dir]
-        set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
-        lassign [command::cut $settings {vgp vgn}] netlist cuts
-        command::spiceinit $dir
-        command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings $netlist
-        command::ngspice $dir noise.sp noise.log
-        command::variant $dir noise.sp noise_cp.sp [command::nodeset $dir noise.sp] \
-            [file join $command::root benches noise_cp.ctl]
-        command::ngspice $dir noise_cp.sp noise_cp.log
-        set fs [expr {[dict get $settings speed] > 0.5 ? 10.24e6 : 2.56e6}]
-        noise::measure $dir $fs [noise::wiring $netlist {vgp vgn}]
-    } result]} {
+    if {[catch {noise::run [command::environment]} result]} {
         puts stderr "noise: $result"
         exit 1
     }
-    lassign $result figures failures
+    lassign $result figures failures cuts source
     command::report noise $source $cuts $figures $failures
 }

@@ -88,8 +88,8 @@ foreach patch {model_dac_sign.patch model_dac_double.patch} {
 
 # Bad inputs
 test loop-unknown "an unknown parameter fails" -body {
-    loop::run $scratch/unknown {DC 0.6 GAIN1 1e4}
-} -returnCodes error -result {unknown parameter GAIN1}
+    loop::run $scratch/unknown {DC 0.6 GAIN 1e4}
+} -returnCodes error -result {unknown parameter GAIN}
 
 test loop-value "a value that is not a number fails" -body {
     loop::run $scratch/value {DC 0.6V}
