@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* model_step.ctl    integ1 charge transfer at three step sizes
+* model_step.ctl    integ1 charge transfer at five step sizes
 * ----------------------------------------------------------------------------
 * Run by scripts/model.tcl on the circuit of integ1_step.sp. The input x
 * sets the step b1 (x - vfs) with the DAC at +1, from 0.45 V a side at
@@ -7,7 +7,7 @@
 * summer stop sampling it, at the fall of p1e in the clock after the step.
 .control
 set num_threads=1
-foreach level -0.6 0 0.6
+foreach level -0.6 -0.3 0 0.3 0.6
   alterparam xstep = $level
   reset
   save v(v1p) v(v1n)

@@ -36,11 +36,12 @@ proc model::finite {value where} {
 }
 
 # ------------------------------------------------------------ fitting ---
-# Least-squares polynomial through points, coefficients from order 0 up
-proc model::polyfit {xs ys order} {
-    set size [expr {$order + 1}]
+# Least-squares fit of y to the sum of c_k x^(powers_k), coefficients in
+# the order of the powers
+proc model::fit {xs ys powers} {
+    set size [llength $powers]
     if {[llength $xs] < $size + 1} {
-        error "[llength $xs] points for a fit of order $order"
+        error "[llength $xs] points for a fit of $size terms"
     }
     for {set i 0} {$i < $size} {incr i} {
         for {set j 0} {$j <= $size} {incr j} {
@@ -48,11 +49,12 @@ proc model::polyfit {xs ys order} {
         }
     }
     foreach x $xs y $ys {
+        set terms [lmap power $powers {expr {pow($x, $power)}}]
         for {set i 0} {$i < $size} {incr i} {
             for {set j 0} {$j < $size} {incr j} {
-                set normal($i,$j) [expr {$normal($i,$j) + pow($x, $i + $j)}]
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $terms $i] * [lindex $terms $j]}]
             }
-            set normal($i,$size) [expr {$normal($i,$size) + $y * pow($x, $i)}]
+            set normal($i,$size) [expr {$normal($i,$size) + $y * [lindex $terms $i]}]
         }
     }
 
@@ -281,8 +283,10 @@ proc model::balanced {pair where} {
 }
 
 # ----------------------------------------------------------- settling ---
-# Share of the ideal step b1 (x - vfs) that reaches the next stages, fitted
-# as settle - slew d^2 over the three steps of model_step.txt
+# Transfer of the five steps of model_step.txt against the ideal step
+# d = b1 (x - vfs), fitted as d + c0 + c1 d + c3 d^3. settle is 1 + c1 and
+# slew is -c3. c0, the same charge on every clock, is an input offset of
+# -c0/b1 and is returned apart.
 proc model::settling {dir b1 vfs} {
     set path [file join $dir model_step.txt]
     if {![file readable $path]} {
@@ -291,11 +295,11 @@ proc model::settling {dir b1 vfs} {
     set chan [open $path r]
     set lines [split [string trim [::read $chan]] \n]
     close $chan
-    if {[llength $lines] != 3} {
-        error "$path: [llength $lines] steps, expected 3"
+    if {[llength $lines] != 5} {
+        error "$path: [llength $lines] steps, expected 5"
     }
-    set squares {}
-    set shares {}
+    set ideals {}
+    set errors {}
     foreach line $lines {
         if {[llength $line] != 3} {
             error "$path: garbled line \"$line\""
@@ -305,11 +309,11 @@ proc model::settling {dir b1 vfs} {
         }
         lassign $line input before after
         set ideal [expr {$b1 * ($input - $vfs)}]
-        lappend squares [expr {$ideal * $ideal}]
-        lappend shares [expr {($after - $before) / $ideal}]
+        lappend ideals $ideal
+        lappend errors [expr {$after - $before - $ideal}]
     }
-    lassign [polyfit $squares $shares 1] settle slope
-    return [dict create settle $settle slew [expr {-$slope}]]
+    lassign [fit $ideals $errors {0 1 3}] c0 c1 c3
+    return [dict create settle [expr {1 + $c1}] slew [expr {-$c3}] offset [expr {-$c0 / $b1}]]
 }
 
 # ---------------------------------------------------------- power ---
@@ -419,6 +423,7 @@ proc model::parameters {settings} {
     set context [dict create \
         parameters     "from this run's model_gain, integ1_step, quantizer, noise and model_power decks" \
         cs1_pf         [format %.4f [expr {$cs1 * 1e12}]] \
+        step_offset_mv [format %.4f [expr {[dict get $settling offset] * 1e3}]] \
         ota_density_nv [format %.3f $density] \
         ota_folded_nv  [format %.3f [expr {sqrt($folded) * 1e9}]] \
         power_mw       [format %.4f $power] \

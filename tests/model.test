@@ -121,37 +121,54 @@ test model-gain-short "a sweep that misses the swing fails" -body {
 } -returnCodes error -result {no gain at 0.9 V in the sweep}
 
 # ---------------------------------------------------------------- settling ---
-# Steps of b1 (x - vfs) at b1 = 0.5, vfs = 1.2 with share 0.99 - 0.05 d^2
+# Steps of b1 (x - vfs) at b1 = 0.5, vfs = 1.2, transferred as
+# d (settle - slew d^2) plus a fixed 1 mV
 proc step_lines {settle slew} {
     set lines {}
-    foreach input {-0.6 0 0.6} {
+    foreach input {-0.6 -0.3 0 0.3 0.6} {
         set ideal [expr {0.5 * ($input - 1.2)}]
-        set before 0.01
-        set after [expr {$before + $ideal * ($settle - $slew * $ideal * $ideal)}]
+        set before [expr {0.01 * $input}]
+        set after [expr {$before + $ideal * ($settle - $slew * $ideal * $ideal) + 1e-3}]
         lappend lines "$input $before $after"
     }
     return [join $lines \n]\n
 }
 
-test model-settling-known "settle and slew of known steps" -body {
+test model-settling-known "settle, slew and offset of known steps" -body {
     set dir [file join $scratch step]
     file mkdir $dir
     write_file [file join $dir model_step.txt] [step_lines 0.99 0.05]
     set result [model::settling $dir 0.5 1.2]
-    list [near [dict get $result settle] 0.99 1e-9] [near [dict get $result slew] 0.05 1e-9]
+    list [near [dict get $result settle] 0.99 1e-9] [near [dict get $result slew] 0.05 1e-9] \
+        [near [dict get $result offset] -2e-3 1e-9]
+} -result {1 1 1}
+
+test model-settling-linear "an error linear in x is no slew" -body {
+    set dir [file join $scratch step_linear]
+    file mkdir $dir
+    set lines {}
+    foreach input {-0.6 -0.3 0 0.3 0.6} {
+        set ideal [expr {0.5 * ($input - 1.2)}]
+        lappend lines "$input 0 [expr {$ideal - 2.7e-4 + 1.8e-3 * $ideal}]"
+    }
+    write_file [file join $dir model_step.txt] [join $lines \n]\n
+    set result [model::settling $dir 0.5 1.2]
+    list [near [dict get $result settle] 1.0018 1e-9] [near [dict get $result slew] 0 1e-9]
 } -result {1 1}
 
-test model-settling-count "two steps fail" -body {
-    set dir [file join $scratch step_two]
+test model-settling-count "four steps fail" -body {
+    set dir [file join $scratch step_four]
     file mkdir $dir
-    write_file [file join $dir model_step.txt] [join [lrange [split [step_lines 1 0] \n] 0 1] \n]\n
+    write_file [file join $dir model_step.txt] [join [lrange [split [step_lines 1 0] \n] 0 3] \n]\n
     model::settling $dir 0.5 1.2
-} -returnCodes error -match glob -result {*2 steps, expected 3}
+} -returnCodes error -match glob -result {*4 steps, expected 5}
 
 test model-settling-garbled "a garbled step fails" -body {
     set dir [file join $scratch step_garbled]
     file mkdir $dir
-    write_file [file join $dir model_step.txt] "-0.6 0.01 -0.89\n0 0.01\n0.6 0.01 -0.29\n"
+    set lines [split [string trim [step_lines 1 0]] \n]
+    lset lines 2 "0 0.01"
+    write_file [file join $dir model_step.txt] [join $lines \n]\n
     model::settling $dir 0.5 1.2
 } -returnCodes error -match glob -result {*garbled line*}
 
