@@ -563,3 +563,41 @@ crossings configuration gave no row for it, so signoff set no speed and
 ngspice stopped on the undefined parameter at every crossing. The row was
 added to the crossings configuration, with the audio mode as in
 signoff/integ1.toml, and the bench met it at all six crossings.
+
+1.44 Operating point of the gain deck
+-------------------------------------
+
+The first gain deck for the model held both integrators in the hold phase,
+set their outputs through linear controlled sources in series with
+bench-only 1 Gohm paths, kept 1 Tohm at the summer's top plates, and swept
+the source in a DC analysis with reltol = 1e-9. No operating-point method
+converged, the transient one included. Three changes were needed, each
+found by removing one element at a time at tt. The summer's top plates
+now return to vcm through 1 Gohm, the controlled sources are behavioural
+ones, and the deck uses the integration phase of the noise bench. The DC
+sweep at tight tolerances still failed at its first point, so the deck
+reads each OTA's small-signal gain by an AC analysis at 1 mHz at thirteen
+output levels, at the default tolerances. It takes 6 s at tt.
+
+1.45 Tcl reads nan as a number
+------------------------------
+
+``string is double`` accepts ``nan`` and ``inf``, so a NaN from ngspice
+would have passed the checks of the model's file readers and gone into the
+loop. Every number the model bench reads goes through ``model::finite``,
+and a test plants a ``nan`` in the gain file.
+
+1.46 Input-dependent error read as slewing
+------------------------------------------
+
+The first settling fit took three DAC steps and fitted their transferred
+share as settle - slew d^2. At tt in the listening mode, where p2 is four
+times longer and nothing slews, it found slew = 8e-4 per V^2, and the model
+turned that into an HD3 near -88 dBc (88.1 dB at tt listening, 86.1 dB at
+the slow corner in the audio mode). The error of each step against b1 (x -
+vfs) was linear in x to within 2 % of its range, which is an offset and a
+gain error and causes no distortion. The deck now takes five steps and the
+fit is d + c0 + c1 d + c3 d^3, with the offset c0 printed apart. The same
+runs then read 97.3 and 94.4 dB. At the slow corner the largest step still
+falls short of the line through the others by 0.1 mV, which the fit keeps
+as slew = 3e-4 per V^2.

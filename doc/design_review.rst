@@ -66,13 +66,16 @@ row says so and the item stands in ``signoff/pending``.
        model coded from it reads the 0.6 V test as full scale.
      - minor
      - Equations in differential volts with y vfs as the DAC term.
-     - Model unit test at half-scale DC (not built yet, pending).
+     - ``agree-model-mean`` and the half-scale test in ``tests/loop.test``
+       (mean 0.5 within 0.004 over clocks 33 to 288), and the planted
+       doubled and swapped DAC terms that the test must catch.
    * - R6
      - The listening-mode margin was argued from the band alone, but in-band
        kT/C scales with 1/OSR.
      - minor
      - Listening-mode column in the noise budget.
-     - Row ``sndr_listen`` (model, not built yet, pending).
+     - Row ``sndr_listen``, model bench at every corner. Its kT/C term is
+       4kT/Cs1 over the listening band, with Cs1 at the corner.
    * - R7
      - The CPU budget counted 150 devices where the blocks need about 280.
      - minor
@@ -114,7 +117,9 @@ row says so and the item stands in ``signoff/pending``.
      - kT/C at nominal capacitance; the stretch row needs Cs1 near 3.5 pF.
      - minor
      - Budget at the bcs capacitance with the OTA factor 1.7.
-     - Model SNDR with each contribution (not built yet, pending).
+     - Model bench at every corner, which takes Cs1 from the netlist at the
+       corner's measured unit capacitance and prints ``kt_c_v2`` and
+       ``sndr_db``; the stretch row is printed.
    * - L1
      - A late decision at ss, 3.0 V, 85 C lets the DAC switch on the old bit,
        the summer reset erase the input mid-decision and dp and dn overlap.
@@ -283,9 +288,11 @@ The findings and what was done about each are listed below.
        CI run it reads 44.4 V/us at the slow corner in the audio mode, still
        short of 45 V/us; the step of 0.45 V a side slews in about 10 ns of
        the 36 ns left of p2 at ss, 3.0 V, 85 C, and the bench's DAC step
-       settles within 0.1 %. The model's settling contribution is later
-       work.
-     - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``.
+       settles within 0.1 %. The model bench takes five DAC steps of integ1
+       at the corner and carries their shortfall into the loop as a gain and
+       a cubic term, and prints the in-band share as ``settling_v2``.
+     - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``; model bench,
+       ``settling_v2`` at every corner.
    * - V1
      - ``signoff extract`` writes integ1 flat, so benches that build their
        own integ1 from the network and ota1 stay schematic and device
@@ -336,8 +343,12 @@ The findings and what was done about each are listed below.
        20 kHz average in the 4 kHz band.
      - minor
      - The noise bench prints the white density, the p2 noise bandwidth and
-       the 20 Hz to 4 kHz figure for the model. The model is later work.
-     - Noise bench figures; the model rows in ``signoff/pending``.
+       the 20 Hz to 4 kHz figure. The model bench runs the noise bench at
+       its corner and builds the OTA's sampled noise from the in-band
+       average plus the white density folded from the p2 noise bandwidth,
+       taking the 4 kHz figure in the listening mode.
+     - Model bench at every corner, ``ota_noise_v2`` and
+       ``ota_folded_nv``.
 
 4. Review of the changes in this landing
 ========================================

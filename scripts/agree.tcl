@@ -48,10 +48,6 @@ if {[info exists argv0] && [file tail $argv0] eq "agree.tcl"} {
         puts stderr "agree: $result"
         exit 1
     }
-    set notes [dict create]
-    dict for {name value} $parameters {
-        dict set notes "parameter [string tolower $name]" [format %.6g $value]
-    }
     set figures [dict create mean_diff $result model_mean $model transistor_mean $transistors]
-    command::report agree $source {} $figures {} {} $notes
+    command::report agree $source {} $figures {} {} [model::notes $parameters]
 }

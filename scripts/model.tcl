@@ -92,6 +92,25 @@ proc model::fit {xs ys powers} {
     return $result
 }
 
+# Rows of a deck's text output, each of width finite numbers
+proc model::rows {path width} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [::read $chan]] \n]
+    close $chan
+    foreach line $lines {
+        if {[llength $line] != $width} {
+            error "$path: garbled line \"$line\""
+        }
+        foreach value $line {
+            finite $value $path
+        }
+    }
+    return $lines
+}
+
 # ---------------------------------------------------------- DC gain ---
 # Gain at zero output and its fall at the swing
 # The gain at each end of the swing is interpolated between the two nearest
@@ -129,22 +148,11 @@ proc model::gains {dir} {
     variable swing1
     variable swing2
     set path [file join $dir model_gain.txt]
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [rows $path 3]
     set levels {}
     set gains1 {}
     set gains2 {}
     foreach line $lines {
-        if {[llength $line] != 3} {
-            error "$path: garbled line \"$line\""
-        }
-        foreach value $line {
-            finite $value $path
-        }
         lassign $line level gain1 gain2
         lappend levels [expr {-$level}]
         lappend gains1 $gain1
@@ -289,24 +297,13 @@ proc model::balanced {pair where} {
 # -c0/b1 and is returned apart.
 proc model::settling {dir b1 vfs} {
     set path [file join $dir model_step.txt]
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [rows $path 3]
     if {[llength $lines] != 5} {
         error "$path: [llength $lines] steps, expected 5"
     }
     set ideals {}
     set errors {}
     foreach line $lines {
-        if {[llength $line] != 3} {
-            error "$path: garbled line \"$line\""
-        }
-        foreach value $line {
-            finite $value $path
-        }
         lassign $line input before after
         set ideal [expr {$b1 * ($input - $vfs)}]
         lappend ideals $ideal
@@ -481,6 +478,15 @@ proc model::contributions {dir parameters band} {
     return [list $figures [dict get $results full]]
 }
 
+# Parameters as report notes
+proc model::notes {parameters} {
+    set notes [dict create]
+    dict for {name value} $parameters {
+        dict set notes "parameter [string tolower $name]" [format %.6g $value]
+    }
+    return $notes
+}
+
 # Parameters of the run, name and value a line, for sweeps made from it
 proc model::write_parameters {path parameters} {
     set chan [open $path w]
@@ -532,9 +538,5 @@ if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
     dict set figures peak_v1 [dict get $full peak_v1]
     dict set figures peak_v2 [dict get $full peak_v2]
     dict unset context fs
-    set notes [dict create]
-    dict for {name value} $parameters {
-        dict set notes "parameter [string tolower $name]" [format %.6g $value]
-    }
-    command::report model $source {} $figures {} $context $notes
+    command::report model $source {} $figures {} $context [model::notes $parameters]
 }
