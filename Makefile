@@ -15,7 +15,7 @@ JOBS     ?= $(shell nproc)
 CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step
 LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists layout layout-png dc model-lint unit test crossings clean
+.PHONY: all netlists layout layout-png dc model-lint unit test crossings datasheet clean
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
@@ -94,6 +94,27 @@ crossings: netlists layout
 	    signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	        | tee runs/crossing_$$corner.txt; \
 	done
+
+# --------------------------------------------------------------- datasheet ---
+# Model at tt in each mode, its SNDR sweep into runs/ and the plots in doc/
+DATASHEET       := build/datasheet
+DATASHEET_MODES := audio:1 listening:0
+
+datasheet: netlists layout
+	@rm -rf $(DATASHEET) && mkdir -p $(DATASHEET) runs
+	@set -e; for pair in $(DATASHEET_MODES); do \
+	    mode=$${pair%:*}; speed=$${pair#*:}; \
+	    run=$(DATASHEET)/$$mode/spec/model/tt_speed_$$speed.0; \
+	    signoff sim signoff/shavix.toml model --corner tt --samples 0 -j 1 --at speed=$$speed \
+	        --out $(DATASHEET)/$$mode; \
+	    cp $$run/model_spectrum.txt $(DATASHEET)/spectrum_$$mode.txt; \
+	    cp $$run/model_parameters.txt $(DATASHEET)/parameters_$$mode.txt; \
+	    tclsh scripts/sweep.tcl $$run $$mode runs/sndr_sweep_$$mode.txt; \
+	done
+	gnuplot -e "spectrum_audio='$(DATASHEET)/spectrum_audio.txt'; \
+	    spectrum_listening='$(DATASHEET)/spectrum_listening.txt'; \
+	    sweep_audio='runs/sndr_sweep_audio.txt'; sweep_listening='runs/sndr_sweep_listening.txt'; \
+	    doc='doc'" scripts/datasheet.gp
 
 clean:
 	rm -rf build

@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# sweep.tcl    model SNDR against input level
+# ----------------------------------------------------------------------------
+#
+# tclsh sweep.tcl RUNDIR MODE OUTPUT   (MODE audio or listening)
+
+foreach script {loop.tcl sndr.tcl} {
+    source [file join [file dirname [info script]] $script]
+}
+
+namespace eval sweep {
+    variable clocks 65536
+    variable cycles 7
+    variable seed   1
+
+    # clock and band of each mode, in Hz
+    variable modes {
+        audio     {fs 10.24e6 band 20e3}
+        listening {fs 2.56e6  band 4e3}
+    }
+
+    # every model parameter but the stimulus
+    variable names [lmap name $loop::reals {
+        if {$name in {DC AMPLITUDE CYCLES}} continue
+        set name
+    }]
+}
+
+# Levels in dBFS, -100 to 0 in 5 dB steps
+proc sweep::levels {} {
+    set levels {}
+    for {set level -100} {$level <= 0} {incr level 5} {
+        lappend levels $level
+    }
+    return $levels
+}
+
+# Sine amplitude of a level, 0 dBFS being amplitude vfs
+proc sweep::amplitude {level vfs} {
+    return [expr {$vfs * pow(10.0, $level / 20.0)}]
+}
+
+# Band edge of a mode in bins of the record
+proc sweep::band {mode} {
+    variable modes
+    variable clocks
+    if {![dict exists $modes $mode]} {
+        error "mode $mode: expected one of [join [dict keys $modes] {, }]"
+    }
+    dict with modes $mode {}
+    return [expr {$band / ($fs / $clocks)}]
+}
+
+# ------------------------------------------------------------- parameters ---
+# model_parameters.txt of a run folder, every name exactly once
+proc sweep::parameters {dir} {
+    variable names
+    set path [file join $dir model_parameters.txt]
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+
+    set parameters [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> name value]} {
+            error "$path:$number: garbled line \"$line\""
+        }
+        if {$name ni $names} {
+            error "$path:$number: unknown parameter $name"
+        }
+        if {[dict exists $parameters $name]} {
+            error "$path:$number: $name given twice"
+        }
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$path:$number: $name: not a number: $value"
+        }
+        dict set parameters $name $value
+    }
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "$path: no $name"
+        }
+    }
+    return $parameters
+}
+
+# ------------------------------------------------------------------ sweep ---
+# One model run a level, each in its own folder under work
+proc sweep::run {parameters mode work} {
+    variable clocks
+    variable cycles
+    variable seed
+    set band [band $mode]
+    set vfs [dict get $parameters VFS]
+    set results {}
+    foreach level [levels] {
+        set dir [file join $work level_$level]
+        set stimulus [dict create CLOCKS $clocks CYCLES $cycles SEED $seed \
+            AMPLITUDE [amplitude $level $vfs]]
+        set loop [loop::run $dir [dict merge $parameters $stimulus]]
+        set sndr [dict get [sndr::measure [dict get $loop bits] $vfs $cycles $band] sndr_db]
+        puts [format "%-9s %4d dBFS  SNDR %7.2f dB  peak v1 %.3f V  v2 %.3f V" $mode $level $sndr \
+            [dict get $loop peak_v1] [dict get $loop peak_v2]]
+        lappend results $level $sndr
+    }
+    return $results
+}
+
+proc sweep::write {path rundir mode results} {
+    variable modes
+    dict with modes $mode {}
+    set chan [open $path w]
+    puts $chan [format "# level_dbfs sndr_db, model in the %s mode (fs %g MHz, band %g kHz), parameters of %s" \
+        $mode [expr {$fs / 1e6}] [expr {$band / 1e3}] $rundir]
+    foreach {level sndr} $results {
+        puts $chan [format "%5d %8.2f" $level $sndr]
+    }
+    close $chan
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "sweep.tcl"} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh sweep.tcl RUNDIR MODE OUTPUT"
+        exit 2
+    }
+    lassign $argv rundir mode output
+
+    # The output is written only once every level has run, so a failed
+    # sweep never leaves a partial file behind.
+    if {[catch {
+        sweep::band $mode
+        set parameters [sweep::parameters $rundir]
+        set results [sweep::run $parameters $mode [file join $rundir sweep]]
+        sweep::write $output $rundir $mode $results
+    } result]} {
+        puts stderr "sweep: $result"
+        exit 1
+    }
+}
