@@ -15,7 +15,7 @@ JOBS     ?= $(shell nproc)
 CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step
 LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists layout layout-png dc model-lint unit test crossings datasheet clean
+.PHONY: all netlists layout layout-png dc model-lint unit test crossings datasheet characteristics clean
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
@@ -115,6 +115,13 @@ datasheet: netlists layout
 	    spectrum_listening='$(DATASHEET)/spectrum_listening.txt'; \
 	    sweep_audio='runs/sndr_sweep_audio.txt'; sweep_listening='runs/sndr_sweep_listening.txt'; \
 	    doc='doc'" scripts/datasheet.gp
+
+# Electrical characteristics of the datasheet from the last sign-off run
+# RUN names that run in the table's text, for example
+# make characteristics RUN="the CI run on commit 1234567"
+characteristics:
+	@test -n "$(RUN)" || { echo "characteristics: set RUN to the run that made the values"; exit 1; }
+	tclsh scripts/characteristics.tcl build/signoff/shavix/spec/values.csv "$(RUN)" doc/characteristics.rst
 
 clean:
 	rm -rf build
