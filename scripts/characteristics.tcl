@@ -4,6 +4,8 @@
 #
 # tclsh characteristics.tcl VALUES.csv RUN OUTPUT.rst
 
+source [file join [file dirname [info script]] wave.tcl]
+
 namespace eval characteristics {
     # row, mode (1 audio, 0 listening, "" either), parameter, conditions,
     # source, format
@@ -35,12 +37,7 @@ namespace eval characteristics {
 
 # Values of a values.csv, a list of row, where and value
 proc characteristics::read {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [wave::lines $path]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header \"[lindex $lines 0]\""
     }

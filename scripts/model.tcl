@@ -94,12 +94,7 @@ proc model::fit {xs ys powers} {
 
 # Rows of a deck's text output, each of width finite numbers
 proc model::rows {path width} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [wave::lines $path]
     foreach line $lines {
         if {[llength $line] != $width} {
             error "$path: garbled line \"$line\""

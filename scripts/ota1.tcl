@@ -172,12 +172,7 @@ proc ota1::fill {path found} {
 
 # Name and value lines echoed by the deck
 proc ota1::values {path names} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [wave::lines $path]
     set result [dict create]
     foreach line $lines {
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
@@ -195,12 +190,7 @@ proc ota1::values {path names} {
 
 # Device table: name to vds, vdss, ids and gm
 proc ota1::device_table {path expected} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [::read $chan]] \n]
-    close $chan
+    set lines [wave::lines $path]
     if {[lindex $lines 0] ne "device vds vdss ids gm"} {
         error "$path: no header"
     }

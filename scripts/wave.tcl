@@ -50,6 +50,17 @@ proc wave::read {path {scale time}} {
     return [list $names $rows]
 }
 
+# Lines of a text file, trimmed
+proc wave::lines {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    return [split [string trim $text] \n]
+}
+
 # Column index by vector name
 proc wave::column {table name} {
     set index [lsearch -exact [lindex $table 0] $name]
