@@ -292,7 +292,9 @@ The findings and what was done about each are listed below.
        at the corner and carries their shortfall into the loop as a gain and
        a cubic term, and prints the in-band share as ``settling_v2``.
      - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``; model bench,
-       ``settling_v2`` at every corner.
+       ``settling_v2`` at every corner. In the CI run on 007dd79 it read
+       3.0e-11 V^2 at the slow corner in the audio mode (sndr_audio
+       94.0 dB there) and under 1e-11 V^2 elsewhere.
    * - V1
      - ``signoff extract`` writes integ1 flat, so benches that build their
        own integ1 from the network and ota1 stay schematic and device
@@ -313,7 +315,10 @@ The findings and what was done about each are listed below.
        own extraction (``layout/extract.tcl``) flattens integ1 and merges
        parallel fingers, so the extracted integ1 holds 55 transistors (the
        schematic's 54 and one merged pair dummy) in place of 435 fingers.
-       The model is later work, and its runs are not counted yet.
+       The model bench runs short block decks (3.5 to 4.1 minutes a run)
+       and the agreement bench gives the model only the ratios, the gains
+       and the quantizer's offset and hysteresis, so its cost is its dc
+       deck. Both are in the CPU table; CI still runs over its aim.
      - README CPU table; ``transient_cost`` and ``ci_time``.
    * - V3
      - Widening the pair to halve its 1/f noise power doubles Cp, lowers the
@@ -348,7 +353,9 @@ The findings and what was done about each are listed below.
        average plus the white density folded from the p2 noise bandwidth,
        taking the 4 kHz figure in the listening mode.
      - Model bench at every corner, ``ota_noise_v2`` and
-       ``ota_folded_nv``.
+       ``ota_folded_nv``. In the CI run on 007dd79 the folded density read
+       22 to 30 nV/rtHz in the audio mode and 49 to 70 nV/rtHz in the
+       listening mode, and ``ota_noise_v2`` at most 2.0e-11 V^2.
 
 4. Review of the changes in this landing
 ========================================

@@ -39,5 +39,10 @@ test characteristics-missing "a missing file fails" -body {
     characteristics::read [file join $scratch none.csv]
 } -returnCodes error -match glob -result {*missing}
 
+test characteristics-format "typical values keep the row's format" -body {
+    list [characteristics::figures {0.0 0.0 0.00781 {} 6} %.4f] \
+        [characteristics::figures {81.4 {} 84.4 dB 4} %.1f]
+} -result {{0.0000 0.0000 0.0078} {81.4 {} 84.4}}
+
 file delete -force $scratch
 cleanupTests

@@ -23,9 +23,11 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit a672809 with an empty HOME, on 2026-12-23, which took
-2,745 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
-SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice. The
+clone of commit 007dd79 with an empty HOME, on 2026-12-23, which took
+3,162 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice except
+those marked model, which come from the loop model with its parameters
+from block decks of the same run and corner (section 3). The
 first integrator is simulated from its extracted layout wherever a bench
 holds it (marked extracted below, with every other block from its
 schematic and estimated wire loads); the rows marked schematic hold no
@@ -51,7 +53,10 @@ configurations and are estimates for a clocked circuit.
 | referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.017 | tt audio | extracted integ1 | met |
 | integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.9024 V | fast audio | extracted integ1 alone | met |
 | integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
-| sndr_audio, sndr_listen, agree (model) | 86 dB, 80 dB, 0.02 | not built | | | pending |
+| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 94.0 dB | slow (tt 96.3) | model, extracted integ1 | met |
+| sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 95.7 dB | fast (tt 97.7) | model, extracted integ1 | met |
+| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 94.0 dB | slow | model, extracted integ1 | met |
+| agree, model mean minus transistor mean | at most 0.02 | 0 | every corner, both modes | model, extracted integ1 | met |
 | clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | schematic | met |
@@ -67,6 +72,19 @@ ota1 bench read a slew rate of 44.2 V/us at the slow corner in the audio
 mode (50.0 at tt). The referral bench read a gain of 1.017 after the window
 correction of design note 1.25. Every failing item is on the pending list.
 
+The model bench read a Schreier figure of merit of 159.9 to 162.5 dB in the
+audio mode and 160.2 to 163.2 dB in the listening mode. At -6 dBFS the
+quantization noise in band is 2.0e-11 V^2 (audio) and 3.9e-12 V^2
+(listening). The largest contributions are kT/C (up to 2.9e-11 V^2 at
+fast), OTA1's noise (up to 2.0e-11 V^2 at fast) and, at the slow corner in
+the audio mode, settling and slew (3.0e-11 V^2). The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), lists every figure with its
+minimum, typical and maximum. The planted speed-select fault
+(`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a quarter
+of its bias and turns sndr_audio into a miss (40.7 to 44.6 dB over the
+three corners in the same run), and the clock generator fault still
+fails clkgen_gap.
+
 The block benches were also run outside CI at the crossings of the ranges
 (`make crossings`, figures in `runs/`, with the extracted integ1 of the
 same commit): ss and ff at both temperature ends and supply ends, and ss
@@ -77,7 +95,9 @@ ss, 3.0 V, 85 C, the nearest to its limit), and noise_integ1 exceeds
 `signoff/pending`. In the first pass integ1_step had no row in the
 crossings configuration and so no mode, and ngspice stopped on the
 undefined parameter; the rows were added and the bench run again, and both
-passes are kept in `runs/`.
+passes are kept in `runs/`. Those crossings runs predate the model; the model,
+agreement and quantizer benches were not run at the crossings, whose
+blocks were covered there by their own benches.
 
 ## 2. Ports
 
@@ -122,6 +142,37 @@ it decides while the summer's bottom plates are still driven. The summer is
 reset on p2d, a fixed delay after p2, and an undecided comparator is tipped
 to +1 at p2d, so the DAC and dout always carry the same bit.
 
+### The model
+
+The long spectra come from a real-number SystemVerilog model of the loop,
+`model/shavix_model.sv`, one update a clock in differential volts, run in
+Icarus Verilog (`scripts/loop.tcl`) and linted by Verilator. Its parameters
+come from block simulations at the corner of each run, and the model bench
+(`scripts/model.tcl`) takes them as listed below before it runs the model.
+
+| Parameter | Source |
+|---|---|
+| b1, b2, summer weights | capacitor ratios read from the netlist in force, integ1 extracted |
+| each OTA's DC gain and its fall over the output swing | `benches/model_gain.sp`, AC gain at thirteen output levels |
+| settling and slew of integ1 | five DAC steps on the circuit of `benches/integ1_step.sp`, fitted as a gain and a cubic term |
+| OTA noise | the noise bench's in-band average, with its white density folded from the p2 noise bandwidth |
+| kT/C | 4kT/Cs1 at the corner's temperature, Cs1 scaled by a unit capacitor simulated at the corner |
+| comparator offset and hysteresis | `benches/quantizer.sp`, a staircase at the summer's input through the real summer, comparator and clock generator |
+| supply power, for the figure of merit | `benches/model_power.sp`, 24 clocks of the whole modulator |
+
+The model then runs 65,536 clocks with a -6 dBFS coherent sine at 7 cycles
+(1.09 kHz in the audio mode, 273 Hz in the listening mode), and
+`scripts/sndr.tcl` measures the SNDR in band through a 4-term
+Blackman-Harris window. The bench prints the in-band power of each
+contribution apart. The two noise terms are their variance over the band,
+and each other term is the difference between a run with that effect alone
+and a run with the capacitor ratios alone, so it carries the run-to-run
+spread of the loop's own pattern, about 1e-11 V^2, and may read below zero.
+The agreement bench (`scripts/agree.tcl`) runs the dc deck and the model
+with the parameters that move a DC mean (ratios, gains, offset and
+hysteresis) and prints the difference of the two means over clocks 33 to
+288.
+
 ## 4. Layout of the first integrator
 
 integ1 is drawn by three Magic scripts from the kit's device generators and
@@ -159,26 +210,32 @@ which LVS catches.
 ## 5. Tools and set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45
-with the kit's OSDI models, tclsh with tcllib, GNU make, and `signoff`, the
-sign-off command installed on the machine. `signoff` runs every bench at the
-corners of the specification and judges each figure. Only a run whose last
-line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
-failure on the list in `signoff/pending`, which CI prints.
+with the kit's OSDI models, tclsh with tcllib, GNU make, Icarus Verilog
+(iverilog and vvp) and Verilator for the loop model, `patch` for the
+model's planted test bugs, gnuplot (Debian's gnuplot-nox) for the datasheet
+plots, and `signoff`, the sign-off command installed on the machine.
+`signoff` runs every bench at the corners of the specification and judges
+each figure. Only a run whose last line is SIGNOFF PASS is signed off. A run
+that ends in SIGNOFF OPEN has every failure on the list in
+`signoff/pending`, which CI prints.
 
 Three commands cover normal use:
 
     make layout  # integ1's GDS and extracted netlist in build/layout
     make dc      # main job: the modulator at tt with a half-scale DC input, in each mode
-    make test    # netlists, layout, measurement tests, signoff run on every configuration, pending list
+    make test    # netlists, layout, model lint, measurement tests, signoff run on every configuration, pending list
 
 `make crossings` runs the block benches at the six crossing corners of
 `signoff/crossings/crossings.toml` and writes their output to `runs/`.
-CI runs `.ci/run`, which installs make, tcl and tcllib and calls
-`make test`.
-`make unit` first runs `make model-lint`, a Verilator lint of the loop
-model in `model/`, and its tests compile and run the model with Icarus
-Verilog (iverilog and vvp), so both simulators and `patch` must be on the
-PATH as well.
+`make datasheet` runs the model bench at tt in each mode, sweeps the
+model's input level with the parameters of those runs into `runs/`, and
+draws the datasheet's plots in `doc/` with `scripts/datasheet.gp`.
+`make characteristics RUN="..."` writes the datasheet's table of
+electrical characteristics, `doc/characteristics.rst`, from the values of
+the last `signoff run` in `build/`. CI runs `.ci/run`, which installs
+make, tcl, tcllib, iverilog, verilator and patch and calls `make test`.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The ota1, noise and referral benches are commands that flatten integ1 and
 cut OTA1's gates (`scripts/cutgates.tcl`), so they run on the schematic and
@@ -195,28 +252,31 @@ failed Newton iteration (design notes 1.27 to 1.29).
 
 ## 6. Bench CPU times
 
-Each figure below is the wall time of one single-threaded ngspice run in
-the CI run named in section 1, with eight runs sharing eight cores. Two dc
-runs at tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU
-minutes, so these wall times are close to CPU times, and the runs add up to
-about 310 CPU minutes.
+Each figure below is the wall time of one single-threaded run in the CI
+run named in section 1, with eight runs sharing eight cores. Two dc runs at
+tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU minutes
+in an earlier profile, so these wall times are close to CPU times. The runs
+add up to about 350 CPU minutes.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 10.8 to 15.4 |
-| referral, two 288-clock transients side by side | 1 | 10.8 |
-| startup, 64 clocks | 6 | 2.7 to 3.0 |
-| ota1 | 6 | 0.8 to 0.9 |
-| ota2 | 6 | 0.4 to 0.5 |
-| noise | 3 | 0.5 to 0.6 |
-| comparator | 4 | 0.3 to 0.4 |
-| clkgen | 2 | 0.2 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 9.0 to 11.3 |
+| agree, the dc deck with the gain and quantizer decks and the model | 6 | 10.8 to 12.4 |
+| referral, two 288-clock transients side by side | 1 | 9.2 |
+| model, block decks, 24-clock power run and six model runs | 6 | 3.5 to 4.1 |
+| startup, 64 clocks | 6 | 2.1 to 2.3 |
+| ota1 | 6 | 0.6 to 0.7 |
+| ota2 | 6 | 0.3 |
+| noise | 3 | 0.4 to 0.5 |
+| comparator | 4 | 0.2 to 0.3 |
+| clkgen | 2 | 0.1 to 0.2 |
+| faults (rebuild, then their row at every corner) | 2 | 3.8 in all, wall time |
 | integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.5 |
 
 A 288-clock run takes about 1,350 Newton iterations and 390 time points a
 clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
-planned in the Shavix architecture, section 4. CI took 46 minutes on eight
-cores, over the 30-minute aim, and would take about 155 minutes on two
+planned in the Shavix architecture, section 4. CI took 53 minutes on eight
+cores, over the 30-minute aim, and would take about 175 minutes on two
 cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
 analysis in design notes 1.40 to 1.42.
 
