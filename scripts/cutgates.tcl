@@ -103,6 +103,18 @@ proc cutgates::words {text number} {
     return $joined
 }
 
+# SPICE number with an optional scale suffix
+proc cutgates::number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $word -> value suffix]} {
+        error "not a number: $word"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
 # Netlist
 # Returns a dictionary of the physical lines and of every subcircuit: its
 # ports, its cards (line number and words) and the physical lines it spans.

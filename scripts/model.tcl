@@ -27,14 +27,6 @@ namespace eval model {
     variable seed      1
 }
 
-# Finite number, never NaN or infinite, which Tcl also reads as doubles
-proc model::finite {value where} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "$where: not a number: $value"
-    }
-    return $value
-}
-
 # ------------------------------------------------------------ fitting ---
 # Least-squares fit of y to the sum of c_k x^(powers_k), coefficients in
 # the order of the powers
@@ -100,7 +92,7 @@ proc model::rows {path width} {
             error "$path: garbled line \"$line\""
         }
         foreach value $line {
-            finite $value $path
+            wave::finite $value $path
         }
     }
     return $lines
@@ -160,7 +152,7 @@ proc model::gains {dir} {
     lassign [gain_curve $levels $gains2 $swing2] gain2 fall2
 
     set path [file join $dir model_unit.txt]
-    set unit [finite [dict get [wave::timing $path unit_f] unit_f] $path]
+    set unit [wave::finite [dict get [wave::timing $path unit_f] unit_f] $path]
     if {$unit <= 0} {
         error "$dir/model_unit.txt: unit capacitance $unit F is not positive"
     }
@@ -168,18 +160,6 @@ proc model::gains {dir} {
 }
 
 # ------------------------------------------------------- capacitor ratios ---
-# SPICE number with an optional scale suffix
-proc model::number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $word -> value suffix]} {
-        error "not a number: $word"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($value)}]
-    }
-    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
-}
-
 # Typical capacitance of one cap_cmim leaf, its multiplier included
 proc model::capacitance {item} {
     variable area_density
@@ -187,7 +167,7 @@ proc model::capacitance {item} {
     set values [dict create m 1]
     foreach word [lrange [dict get $item rest] 1 end] {
         if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
-            dict set values [string tolower $key] [number $value]
+            dict set values [string tolower $key] [cutgates::number $value]
         }
     }
     foreach key {w l} {
@@ -311,7 +291,7 @@ proc model::settling {dir b1 vfs} {
 # ---------------------------------------------------------- power ---
 proc model::power {dir} {
     set path [file join $dir model_power.txt]
-    set value [finite [dict get [wave::timing $path power_mw] power_mw] $path]
+    set value [wave::finite [dict get [wave::timing $path power_mw] power_mw] $path]
     if {$value <= 0} {
         error "$dir/model_power.txt: supply power $value mW is not positive"
     }
@@ -366,8 +346,6 @@ proc model::dc_parameters {settings} {
 proc model::parameters {settings} {
     global env
     variable boltzmann
-    variable area_density
-    variable edge_density
     variable swing1
     variable swing2
     set dir [dict get $settings dir]
@@ -392,7 +370,7 @@ proc model::parameters {settings} {
     }
 
     # kT/C of Cs1 at the corner's capacitance, both phases and both sides
-    set unit_typical [expr {18.2e-6 * 18.2e-6 * $area_density + 4 * 18.2e-6 * $edge_density}]
+    set unit_typical [capacitance [dict create name unit rest {cap_cmim w=18.2u l=18.2u}]]
     set cs1 [expr {[dict get $blocks cs1] * [dict get $blocks unit_f] / $unit_typical}]
     set ktc [expr {sqrt(4 * $boltzmann * $kelvin / $cs1)}]
 

@@ -29,18 +29,16 @@ proc noise::wiring {netlist nets} {
     if {![dict exists $subckts integ1]} {
         error "$netlist: no subcircuit integ1"
     }
-    set scale {f 1e-15 p 1e-12 n 1e-9 a 1e-18 u 1e-6}
     set total 0.0
     foreach net $nets {
         foreach card [dict get $subckts integ1 cards] {
             lassign $card line words
             if {[llength $words] < 4 || ![string match -nocase c* [lindex $words 0]]} continue
             if {$net ni [lrange $words 1 2]} continue
-            if {![regexp -nocase {^([0-9.eE+-]+)([fpnau]?)$} [lindex $words 3] -> number unit]} {
+            if {[catch {cutgates::number [lindex $words 3]} value]} {
                 error "$netlist:$line: no value in \"$words\""
             }
-            set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
-            set total [expr {$total + $number * $factor}]
+            set total [expr {$total + $value}]
         }
     }
     return [expr {$total / [llength $nets]}]

@@ -4,7 +4,7 @@
 #
 # tclsh sweep.tcl RUNDIR MODE OUTPUT   (MODE audio or listening)
 
-foreach script {loop.tcl sndr.tcl} {
+foreach script {wave.tcl loop.tcl sndr.tcl} {
     source [file join [file dirname [info script]] $script]
 }
 
@@ -56,12 +56,7 @@ proc sweep::band {mode} {
 proc sweep::parameters {dir} {
     variable names
     set path [file join $dir model_parameters.txt]
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [read $chan]] \n]
-    close $chan
+    set lines [wave::lines $path]
 
     set parameters [dict create]
     set number 0
@@ -76,10 +71,7 @@ proc sweep::parameters {dir} {
         if {[dict exists $parameters $name]} {
             error "$path:$number: $name given twice"
         }
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-            error "$path:$number: $name: not a number: $value"
-        }
-        dict set parameters $name $value
+        dict set parameters $name [wave::finite $value "$path:$number: $name"]
     }
     foreach name $names {
         if {![dict exists $parameters $name]} {

@@ -61,6 +61,14 @@ proc wave::lines {path} {
     return [split [string trim $text] \n]
 }
 
+# Finite number, never NaN or infinite, which Tcl also reads as doubles
+proc wave::finite {value where} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "$where: not a number: $value"
+    }
+    return $value
+}
+
 # Column index by vector name
 proc wave::column {table name} {
     set index [lsearch -exact [lindex $table 0] $name]

@@ -24,11 +24,11 @@ proc near {value expected tolerance} {
 
 # ----------------------------------------------------------------- numbers ---
 test model-number-scales "suffixes of SPICE numbers" -body {
-    list [model::number 18.2u] [model::number 1meg] [model::number 4.5e-3] [model::number 2p]
+    list [cutgates::number 18.2u] [cutgates::number 1meg] [cutgates::number 4.5e-3] [cutgates::number 2p]
 } -result {1.82e-5 1000000.0 0.0045 2e-12}
 
 test model-number-garbled "a word that is no number fails" -body {
-    model::number 18.2um
+    cutgates::number 18.2um
 } -returnCodes error -result {not a number: 18.2um}
 
 # ------------------------------------------------------------------ ratios ---
