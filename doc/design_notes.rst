@@ -601,3 +601,15 @@ fit is d + c0 + c1 d + c3 d^3, with the offset c0 printed apart. The same
 runs then read 97.3 and 94.4 dB. At the slow corner the largest step still
 falls short of the line through the others by 0.1 mV, which the fit keeps
 as slew = 3e-4 per V^2.
+
+1.47 Run-to-run spread of the model's settling figures
+------------------------------------------------------
+
+Three runs of the model bench at tt in the audio mode on the same code
+(the CI runs on 007dd79 and 815d33a and one run outside CI on the code of f265221)
+read the five integ1 steps the same to within 6 uV, from identical decks.
+That spread moved the fitted slew between -1.6e-5 and -4e-6 per V^2 and
+the model's SNDR between 95.8 and 96.3 dB, because the loop's pattern
+changes with any parameter. The spread is far inside the rows' margins,
+and its source in ngspice is not found. The README and the datasheet quote
+the CI run on 007dd79.
