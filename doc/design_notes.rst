@@ -610,6 +610,8 @@ Three runs of the model bench at tt in the audio mode on the same code
 read the five integ1 steps the same to within 6 uV, from identical decks.
 That spread moved the fitted slew between -1.6e-5 and -4e-6 per V^2 and
 the model's SNDR between 95.8 and 96.3 dB, because the loop's pattern
-changes with any parameter. The spread is far inside the rows' margins,
-and its source in ngspice is not found. The README and the datasheet quote
-the CI run on 007dd79.
+changes with any parameter. The transistor runs show the same kind of
+spread: dc_tt at tt in the audio mode read 0 in the first of those CI runs
+and 0.0078 (one bit in 256) in the second, and agree followed it. The
+spread is far inside the rows' margins, and its source in ngspice is not
+found. The README and the datasheet quote the CI run on 815d33a.

@@ -292,9 +292,9 @@ The findings and what was done about each are listed below.
        at the corner and carries their shortfall into the loop as a gain and
        a cubic term, and prints the in-band share as ``settling_v2``.
      - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``; model bench,
-       ``settling_v2`` at every corner. In the CI run on 007dd79 it read
-       3.0e-11 V^2 at the slow corner in the audio mode (sndr_audio
-       94.0 dB there) and under 1e-11 V^2 elsewhere.
+       ``settling_v2`` at every corner. In the CI run on 815d33a it read
+       3.1e-11 V^2 at the slow corner in the audio mode (sndr_audio
+       93.7 dB there) and under 1e-11 V^2 elsewhere.
    * - V1
      - ``signoff extract`` writes integ1 flat, so benches that build their
        own integ1 from the network and ota1 stay schematic and device
@@ -353,7 +353,7 @@ The findings and what was done about each are listed below.
        average plus the white density folded from the p2 noise bandwidth,
        taking the 4 kHz figure in the listening mode.
      - Model bench at every corner, ``ota_noise_v2`` and
-       ``ota_folded_nv``. In the CI run on 007dd79 the folded density read
+       ``ota_folded_nv``. In the CI run on 815d33a the folded density read
        22 to 30 nV/rtHz in the audio mode and 49 to 70 nV/rtHz in the
        listening mode, and ``ota_noise_v2`` at most 2.0e-11 V^2.
 
