@@ -51,7 +51,7 @@ build/layout/integ1.gds: $(patsubst %,layout/%.tcl,$(LAYOUT))
 	done
 	@cp $(@D)/integ1/integ1.gds $@
 
-build/layout/integ1.spice: build/layout/integ1.gds layout/extract.tcl
+build/layout/integ1.spice: build/layout/integ1.gds layout/extract.tcl scripts/caporder.tcl
 	@rm -f $@
 	@mkdir -p $(@D)/extract
 	@$(call magic_run,extract,$(@D)/extract)

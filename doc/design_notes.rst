@@ -615,3 +615,21 @@ spread: dc_tt at tt in the audio mode read 0 in the first of those CI runs
 and 0.0078 (one bit in 256) in the second, and agree followed it. The
 spread is far inside the rows' margins, and its source in ngspice is not
 found. The README and the datasheet quote the CI run on 815d33a.
+
+1.48 Source of the run-to-run spread: the order of the extracted capacitors
+-----------------------------------------------------------------------------
+
+The run folders of the CI runs on 007dd79 and 815d33a hold the same deck
+(run.sp) at each corner and the same GDS but for its time stamps, and their
+cells.spice differed only in the order of integ1's capacitors (395 of 436
+cards moved): sorted, the two lists were equal, value for value. Two runs of
+layout/extract.tcl on one GDS gave two orders again, so Magic's ext2spice
+writes its capacitors in an order that changes from run to run. A deck run
+twice in one folder, or in two folders, gave the same bits and time points,
+so ngspice itself repeats; the order of the cards changes its rounding, and
+a 288-clock transient grows that into the 6 uV of note 1.47 and a bit of
+difference in a dc mean. A run that stops with "timestep too small" (notes
+1.27 and 1.42) can also stop in one order and not in another. The
+extraction now sorts the capacitor cards by their nets and value and
+numbers them again (scripts/caporder.tcl, tests/caporder.test), and two
+extractions of one GDS now give the same netlist, byte for byte.

@@ -42,6 +42,11 @@ if {[lsort $ports] ne [lsort $order]} {
     error "integ1 ports differ: layout {[lsort $ports]}, schematic {[lsort $order]}"
 }
 set text [string map [list $line ".subckt integ1 [join $order]"] $text]
+
+# Coupling capacitors in one fixed order, because ext2spice's order changes
+# from run to run (scripts/caporder.tcl)
+source ../../../scripts/caporder.tcl
+set text [caporder::text $text]
 set chan [open integ1.spice w]
 puts -nonewline $chan $text
 close $chan

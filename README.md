@@ -77,8 +77,9 @@ audio mode and 160.5 to 163.7 dB in the listening mode. At -6 dBFS the
 quantization noise in band is 2.0e-11 V^2 (audio) and 3.9e-12 V^2
 (listening). The largest contributions are kT/C (up to 2.9e-11 V^2 at
 fast), OTA1's noise (up to 2.0e-11 V^2 at fast) and, at the slow corner in
-the audio mode, settling and slew (3.1e-11 V^2). A run of the same code
-reads the model's SNDR within about 0.5 dB of another (design note 1.47). The datasheet,
+the audio mode, settling and slew (3.1e-11 V^2). Runs of the same code read the model's SNDR within about 0.5 dB of each
+other while the extraction wrote its capacitors in a changing order (design
+notes 1.47 and 1.48); it now writes them in one order. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), lists every figure with its
 minimum, typical and maximum. The planted speed-select fault
 (`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a quarter
