@@ -50,9 +50,7 @@ proc characteristics::read {path} {
             error "$path:$number: expected 5 fields"
         }
         lassign $fields row where value unit
-        if {![string is double -strict $value] || $value != $value} {
-            error "$path:$number: not a number: $value"
-        }
+        wave::finite $value $path:$number
         lappend result [list $row $where $value $unit]
     }
     return $result

@@ -35,6 +35,14 @@ test characteristics-garbled "a garbled value fails" -body {
     characteristics::read $path
 } -returnCodes error -match glob -result {*not a number: nan}
 
+test characteristics-infinite "an infinite value fails" -body {
+    set path [file join $scratch infinite.csv]
+    set chan [open $path w]
+    puts $chan "row,where,value,unit,netlist\nota1_gain,tt speed=1,inf,dB,schematic"
+    close $chan
+    characteristics::read $path
+} -returnCodes error -match glob -result {*not a number: inf}
+
 test characteristics-missing "a missing file fails" -body {
     characteristics::read [file join $scratch none.csv]
 } -returnCodes error -match glob -result {*missing}
