@@ -12,7 +12,8 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
-CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step
+CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step model
+CROSSING_OUT     := crossing
 LAYOUT   := ota1 integ1_network integ1
 
 .PHONY: all netlists layout layout-png dc model-lint unit test crossings datasheet characteristics clean
@@ -78,12 +79,18 @@ model-lint:
 unit: model-lint
 	tclsh tests/all.tcl
 
+# signoff's failing lines are printed again at the end, below the pending
+# list, so that the tail of a CI log names what failed.
 test: netlists layout unit
-	@status=0; \
+	@status=0; rm -f build/signoff_lines.txt build/signoff_failed; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config -j $(JOBS) || status=1; \
+	    { signoff run $$config -j $(JOBS) 2>&1 || touch build/signoff_failed; } \
+	        | tee -a build/signoff_lines.txt; \
 	done; \
+	test ! -e build/signoff_failed || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "---- signoff's FAIL, ERROR and fail lines, repeated from above"; \
+	grep -E '^(FAIL|ERROR|SIGNOFF)|^ +fail ' build/signoff_lines.txt || echo "(none)"; \
 	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI
@@ -92,7 +99,7 @@ crossings: netlists layout
 	@mkdir -p runs
 	@for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
-	        | tee runs/crossing_$$corner.txt; \
+	        | tee runs/$(CROSSING_OUT)_$$corner.txt; \
 	done
 
 # --------------------------------------------------------------- datasheet ---

@@ -299,6 +299,14 @@ figures.
   although a drain current reaches the modulator input with less gain in
   the clocked integrator. A clocked referral of such a current is not
   built.
+- At ss, 3.0 V and 85 C, a crossing of the operating ranges outside the
+  specification's three corners, the model reads 80.2 dB SNDR in the
+  audio mode against 86 dB, because the first integrator settles with a
+  6.9 ns time constant there (model bench at the crossings, outside CI,
+  runs/crossing_model_ss_hot.txt; design note 1.49). The listening mode
+  reads 96.0 dB at the same crossing.
+- At two other crossings the model bench's short power transient stopped
+  in ngspice, so those runs gave no SNDR (design note 1.50).
 - No bench reaches the comparator's default bit at p2d.
 - A 288-clock transient of the whole modulator takes 12 to 14 CPU minutes,
   twice the plan, so CI runs longer than its aim.

@@ -633,3 +633,49 @@ difference in a dc mean. A run that stops with "timestep too small" (notes
 extraction now sorts the capacitor cards by their nets and value and
 numbers them again (scripts/caporder.tcl, tests/caporder.test), and two
 extractions of one GDS now give the same netlist, byte for byte.
+
+1.49 Slow settling of integ1 at ss, 3.0 V, 85 C
+------------------------------------------------
+
+The model bench was run at the six crossings outside CI (`make crossings
+CROSSING_BENCHES=model CROSSING_OUT=crossing_model JOBS=1` on the code of
+20f6835 with the model bench added to the crossings configuration; files
+runs/crossing_model_*.txt). Ten of its twelve runs gave 93.3 to 98.1 dB.
+At ss, 3.0 V, 85 C in the audio mode it read 80.2 dB against the 86 of
+sndr_audio: the settling and slew term was 1.66e-9 V^2 against 3.0e-11 at
+the slow corner, from SLEW = 2.1e-3 per V^2 in the step fit against 3e-4.
+A copy of the bench's step deck at that corner, and at the three corners of
+the CI run on 20f6835, was run once with v1 written out for the largest and
+the smallest step. Read between 25 and 30 ns after p2 rises, v1 settles with
+a time constant of 6.9 ns at ss, 3.0 V, 85 C, 5.0 ns at the slow corner
+(ss, 3.0 V, -20 C), 4.0 ns at tt and 3.5 to 3.9 ns at fast, and 40 ns into
+p2 the largest step is still 5.9 mV from its final value at ss, 3.0 V,
+85 C against 1.1 mV at the slow corner. OTA1 runs on the fixed 10 uA of
+ibias, so its slew rate holds over temperature while its gm falls with the
+mobility, and the specification's slow corner, which is cold, does not
+show it. The step deck also uses bench phases with a 3 ns gap, where the
+clock generator's dead time is 5.6 ns at that corner, so the circuit has
+less time than the model was given. Not mended: the remedy is an OTA1 bias
+that rises with temperature (a constant-gm reference in place of the fixed
+current) or a larger share of the period for p2, and either changes the
+drawn integ1 or the clock generator's timing. It is listed in
+signoff/pending as crossing_settling_hot.
+
+1.50 Power-deck stops at two crossings
+--------------------------------------
+
+In the same crossings run the model bench's 24-clock power deck
+(benches/model_power.sp) stopped with "timestep too small" at node vdd at
+ff, 3.6 V, -20 C in the audio mode (2.96 us) and at ff, 3.0 V, 85 C in the
+listening mode (4.72 us), each just after a rising edge of clk, and the
+model bench then printed no SNDR. Both stops repeated in a second run of
+the same decks. Copies of the first deck with the step limit halved, with
+trtol = 1, with gear integration, with reltol = 1e-4 or with Sparse in place
+of KLU all finished, in 75 to 156 s of wall time with eight runs on eight
+cores, where the unchanged deck took 52 s to reach its stop at 2.96 of
+3.57 us; gmin = 1e-10 and itl4 = 50 stopped at the same time. In the second deck Sparse
+stopped at 2.76 us, and Sparse with reltol = 2e-3 or with trtol = 4
+finished. No setting is therefore free of stops; each moves the trajectory
+away from or onto a Newton failure of the kind in note 1.27. The harness is
+left as it is, and the two runs are listed in signoff/pending as
+crossing_model_stops.

@@ -97,9 +97,15 @@ ss, 3.0 V, 85 C, the nearest to its limit), and noise_integ1 exceeds
 `signoff/pending`. In the first pass integ1_step had no row in the
 crossings configuration and so no mode, and ngspice stopped on the
 undefined parameter; the rows were added and the bench run again, and both
-passes are kept in `runs/`. Those crossings runs predate the model; the model,
-agreement and quantizer benches were not run at the crossings, whose
-blocks were covered there by their own benches.
+passes are kept in `runs/`. Those crossings runs predate the model. The
+model bench, whose decks include the quantizer's, was run later at the six
+crossings on its own (`runs/crossing_model_*.txt`, design notes 1.49 and
+1.50): ten of its twelve runs read 93.3 to 98.1 dB, ss at 3.0 V and 85 C
+in the audio mode read 80.2 dB against 86, because integ1 settles with a
+6.9 ns time constant there, and the power deck stopped at ff, 3.6 V,
+-20 C in the audio mode and ff, 3.0 V, 85 C in the listening mode, so
+those two runs gave no SNDR. All three are listed in `signoff/pending`.
+The agreement bench was not run at the crossings.
 
 ## 2. Ports
 
@@ -227,8 +233,13 @@ Three commands cover normal use:
     make dc      # main job: the modulator at tt with a half-scale DC input, in each mode
     make test    # netlists, layout, model lint, measurement tests, signoff run on every configuration, pending list
 
-`make crossings` runs the block benches at the six crossing corners of
-`signoff/crossings/crossings.toml` and writes their output to `runs/`.
+`make test` ends with the pending list and then repeats signoff's FAIL,
+ERROR, fail and verdict lines, so that the tail of a log names what failed.
+
+`make crossings` runs the block benches and the model bench at the six
+crossing corners of `signoff/crossings/crossings.toml` and writes their
+output to `runs/` (`CROSSING_BENCHES` and `CROSSING_OUT` choose the
+benches and the name of the files).
 `make datasheet` runs the model bench at tt in each mode, sweeps the
 model's input level with the parameters of those runs into `runs/`, and
 draws the datasheet's plots in `doc/` with `scripts/datasheet.gp`.
