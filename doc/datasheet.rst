@@ -178,8 +178,8 @@ differences between two runs of the model and carry a spread of about
      - Audio mode
      - Listening mode
    * - Schreier figure of merit, dB
-     - 162.1, 160.4, 160.0
-     - 161.9, 163.7, 160.5
+     - 161.5, 160.9, 160.2
+     - 162.3, 163.7, 160.3
    * - Quantization, V^2
      - 2.0e-11 at every corner
      - 3.9e-12 at every corner
@@ -190,14 +190,14 @@ differences between two runs of the model and carry a spread of about
      - 1.3e-11, 9.8e-12, 1.8e-11
      - 1.3e-11, 9.8e-12, 2.0e-11
    * - Settling and slew, V^2
-     - -6.6e-12, 3.1e-11, -4.4e-12
-     - 3.5e-12, 4.0e-12, 8.7e-12
+     - -3.8e-12, 3.0e-11, 1.5e-12
+     - 3.1e-12, 4.5e-12, 1.9e-12
    * - Total noise and distortion, V^2
-     - 4.7e-11, 7.7e-11, 6.7e-11
-     - 3.7e-11, 2.7e-11, 4.6e-11
+     - 5.4e-11, 7.0e-11, 6.5e-11
+     - 3.4e-11, 2.8e-11, 4.8e-11
    * - Peak v1 and v2 (differential), V
-     - 1.04 and 0.93, 1.06 and 0.96, 1.05 and 0.95
-     - 1.04 and 0.94, 1.08 and 0.95, 1.06 and 0.94
+     - 1.07 and 0.94, 1.04 and 0.93, 1.06 and 0.97
+     - 1.05 and 0.94, 1.08 and 0.96, 1.06 and 0.92
    * - Cs1 at the corner, pF
      - 3.00, 3.30, 2.70
      - 3.00, 3.30, 2.70

@@ -287,14 +287,18 @@ The findings and what was done about each are listed below.
      - The ota1 bench prints the slew rate at every corner and mode. In the
        CI run it reads 44.4 V/us at the slow corner in the audio mode, still
        short of 45 V/us; the step of 0.45 V a side slews in about 10 ns of
-       the 36 ns left of p2 at ss, 3.0 V, 85 C, and the bench's DAC step
-       settles within 0.1 %. The model bench takes five DAC steps of integ1
+       the 36 ns left of p2 at ss, 3.0 V, 85 C. At the specification's
+       corners the largest DAC step is within 1.1 mV of its final value
+       40 ns into p2, but at the crossing ss, 3.0 V, 85 C, outside CI, integ1 settles with a 6.9 ns
+       time constant and the model reads 80.2 dB (design note 1.49, listed
+       as crossing_settling_hot). The model bench takes five DAC steps of integ1
        at the corner and carries their shortfall into the loop as a gain and
        a cubic term, and prints the in-band share as ``settling_v2``.
      - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``; model bench,
-       ``settling_v2`` at every corner. In the CI run on 815d33a it read
-       3.1e-11 V^2 at the slow corner in the audio mode (sndr_audio
-       93.7 dB there) and under 1e-11 V^2 elsewhere.
+       ``settling_v2`` at every corner. In the CI run on 20f6835 it read
+       3.0e-11 V^2 at the slow corner in the audio mode (sndr_audio
+       94.1 dB there) and under 1e-11 V^2 elsewhere; model bench at the
+       crossings, runs/crossing_model_*.txt.
    * - V1
      - ``signoff extract`` writes integ1 flat, so benches that build their
        own integ1 from the network and ota1 stay schematic and device
@@ -353,7 +357,7 @@ The findings and what was done about each are listed below.
        average plus the white density folded from the p2 noise bandwidth,
        taking the 4 kHz figure in the listening mode.
      - Model bench at every corner, ``ota_noise_v2`` and
-       ``ota_folded_nv``. In the CI run on 815d33a the folded density read
+       ``ota_folded_nv``. In the CI run on 20f6835 the folded density read
        22 to 30 nV/rtHz in the audio mode and 49 to 70 nV/rtHz in the
        listening mode, and ``ota_noise_v2`` at most 2.0e-11 V^2.
 

@@ -23,8 +23,8 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit 815d33a with an empty HOME, on 2026-12-23, which took
-3,273 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+clone of commit 20f6835 with an empty HOME, on 2026-12-23, which took
+4,252 s on eight cores, two of them shared with other runs, and ended SIGNOFF PASS for `signoff/integ1.toml` and
 SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice except
 those marked model, which come from the loop model with its parameters
 from block decks of the same run and corner (section 3). The
@@ -38,7 +38,7 @@ configurations and are estimates for a clocked circuit.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| dc_tt, mean error at half scale (tt) | at most 0.02 | 0.0078 | tt audio (0 listening) | extracted integ1 | met |
+| dc_tt, mean error at half scale (tt) | at most 0.02 | 0 | tt, both modes | extracted integ1 | met |
 | dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 | 18 of 18 runs finished | extracted integ1 | met |
 | power_audio | at most 5 mW | 4.74 mW | tt | extracted integ1 | met |
 | power_listen | at most 1.5 mW | 1.24 mW | tt | extracted integ1 | met |
@@ -53,10 +53,10 @@ configurations and are estimates for a clocked circuit.
 | referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.017 | tt audio | extracted integ1 | met |
 | integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.9024 V | fast audio | extracted integ1 alone | met |
 | integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
-| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 93.7 dB | slow (tt 95.8) | model, extracted integ1 | met |
-| sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 96.0 dB | fast (tt 96.9) | model, extracted integ1 | met |
-| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 93.7 dB | slow | model, extracted integ1 | met |
-| agree, model mean minus transistor mean | at most 0.02 | 0.0078 | tt audio (0 elsewhere) | model, extracted integ1 | met |
+| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 94.1 dB | slow (tt 95.2) | model, extracted integ1 | met |
+| sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 95.7 dB | fast (tt 97.2) | model, extracted integ1 | met |
+| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 94.1 dB | slow | model, extracted integ1 | met |
+| agree, model mean minus transistor mean | at most 0.02 | 0 | every corner, both modes | model, extracted integ1 | met |
 | clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | schematic | met |
@@ -72,12 +72,12 @@ ota1 bench read a slew rate of 44.2 V/us at the slow corner in the audio
 mode (50.0 at tt). The referral bench read a gain of 1.017 after the window
 correction of design note 1.25. Every failing item is on the pending list.
 
-The model bench read a Schreier figure of merit of 160.0 to 162.1 dB in the
-audio mode and 160.5 to 163.7 dB in the listening mode. At -6 dBFS the
+The model bench read a Schreier figure of merit of 160.2 to 161.5 dB in the
+audio mode and 160.3 to 163.7 dB in the listening mode. At -6 dBFS the
 quantization noise in band is 2.0e-11 V^2 (audio) and 3.9e-12 V^2
 (listening). The largest contributions are kT/C (up to 2.9e-11 V^2 at
 fast), OTA1's noise (up to 2.0e-11 V^2 at fast) and, at the slow corner in
-the audio mode, settling and slew (3.1e-11 V^2). Runs of the same code read the model's SNDR within about 0.5 dB of each
+the audio mode, settling and slew (3.0e-11 V^2). Runs of the same code read the model's SNDR within about 0.5 dB of each
 other while the extraction wrote its capacitors in a changing order (design
 notes 1.47 and 1.48); it now writes them in one order. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), lists every figure with its
