@@ -22,20 +22,28 @@ proc caporder::key {card} {
 }
 
 # The netlist text with its capacitor cards sorted and numbered again
+# A continuation line after a capacitor card would be left behind when the
+# card moves, so it is an error.
 proc caporder::text {text} {
-    set lines [split $text \n]
-    set first [lsearch -regexp $lines {^[Cc]}]
-    if {$first < 0} {
-        return $text
-    }
+    set first -1
     set cards {}
     set others {}
-    foreach line $lines {
+    set previous ""
+    foreach line [split $text \n] {
         if {[regexp {^[Cc]} $line]} {
+            if {$first < 0} {
+                set first [llength $others]
+            }
             lappend cards [list [key $line] $line]
+        } elseif {[string match +* $line] && [regexp {^[Cc]} $previous]} {
+            error "continued capacitor card: \"$previous\""
         } else {
             lappend others $line
         }
+        set previous $line
+    }
+    if {$first < 0} {
+        return $text
     }
     set sorted {}
     set number 0

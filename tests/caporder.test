@@ -49,4 +49,9 @@ test caporder-brace "a card that is not a list fails" -body {
     caporder::text "C0 a b \{1f\n"
 } -returnCodes error -match glob -result {not a capacitor card:*}
 
+# A continued capacitor card is an error, since its tail would stay behind
+test caporder-continued "a capacitor card with a continuation line fails" -body {
+    caporder::text "C1 a b 1f\n+ m=2\nC0 a c 2f\n"
+} -returnCodes error -result {continued capacitor card: "C1 a b 1f"}
+
 cleanupTests
