@@ -89,7 +89,7 @@ test: netlists layout unit
 	done; \
 	test ! -e build/signoff_failed || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
-	echo "---- signoff's FAIL, ERROR and fail lines, repeated from above"; \
+	echo "---- signoff's verdict, FAIL, ERROR and fail lines, repeated from above"; \
 	grep -E '^(FAIL|ERROR|SIGNOFF)|^ +fail ' build/signoff_lines.txt || echo "(none)"; \
 	exit $$status
 
