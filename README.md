@@ -23,9 +23,11 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit 20f6835 with an empty HOME, on 2026-12-23, which took
-4,252 s on eight cores, two of them shared with other runs, and ended SIGNOFF PASS for `signoff/integ1.toml` and
-SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice except
+clone of commit 6242b3e with an empty HOME, on 2026-12-23, which took
+3,452 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+SIGNOFF OPEN for `signoff/shavix.toml`. Its values of both configurations
+are byte for byte those of the CI run on 20f6835, which the datasheet's
+table names. Every figure comes from ngspice except
 those marked model, which come from the loop model with its parameters
 from block decks of the same run and corner (section 3). The
 first integrator is simulated from its extracted layout wherever a bench
@@ -268,28 +270,29 @@ failed Newton iteration (design notes 1.27 to 1.29).
 Each figure below is the wall time of one single-threaded run in the CI
 run named in section 1, with eight runs sharing eight cores. Two dc runs at
 tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU minutes
-in an earlier profile, so these wall times are close to CPU times. The runs
-add up to about 340 CPU minutes.
+in an earlier profile, so these wall times are close to CPU times. Each is
+read from the times of the files in the run's folder, from its deck or
+command to its last output. The runs add up to about 350 CPU minutes.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 9.1 to 11.3 |
-| agree, the dc deck with the gain and quantizer decks and the model | 6 | 9.9 to 11.4 |
-| referral, two 288-clock transients side by side | 1 | 11.4 |
-| model, block decks, 24-clock power run and six model runs | 6 | 3.4 to 3.8 |
-| startup, 64 clocks | 6 | 2.5 to 2.9 |
-| ota1 | 6 | 0.5 to 0.6 |
-| ota2 | 6 | 0.3 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 10.0 to 12.2 |
+| agree, the dc deck with the gain and quantizer decks and the model | 6 | 10.9 to 12.5 |
+| referral, two 288-clock transients side by side | 1 | 12.0 |
+| model, block decks, 24-clock power run and six model runs | 6 | 3.6 to 4.0 |
+| startup, 64 clocks | 6 | 2.6 to 3.5 |
+| ota1 | 6 | 0.6 |
+| ota2 | 6 | 0.3 to 0.4 |
 | noise | 3 | 0.4 to 0.5 |
 | comparator | 4 | 0.3 to 0.4 |
-| clkgen | 2 | 0.2 |
-| faults (rebuild, then their row at every corner) | 2 | 5.2 in all, wall time |
-| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.5 |
+| clkgen | 2 | 0.3 |
+| faults (rebuild, then their row at every corner) | 2 | 4.1 in all, wall time |
+| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.4 |
 
 A 288-clock run takes about 1,350 Newton iterations and 390 time points a
 clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
-planned in the Shavix architecture, section 4. CI took 55 minutes on eight
-cores, over the 30-minute aim, and would take about 170 minutes on two
+planned in the Shavix architecture, section 4. CI took 58 minutes on eight
+cores, over the 30-minute aim, and would take about 175 minutes on two
 cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
 analysis in design notes 1.40 to 1.42.
 
