@@ -632,7 +632,12 @@ difference in a dc mean. A run that stops with "timestep too small" (notes
 1.27 and 1.42) can also stop in one order and not in another. The
 extraction now sorts the capacitor cards by their nets and value and
 numbers them again (scripts/caporder.tcl, tests/caporder.test), and two
-extractions of one GDS now give the same netlist, byte for byte.
+extractions of one GDS now give the same netlist, byte for byte. A CI run
+on ac4cc9c, before this change, ended SIGNOFF FAIL on the spec check; the
+part of its log that was kept does not name the failing item, so this
+cause fits that failure but is not shown to be it. The CI runs on 20f6835
+and 6242b3e, after the change, gave the same values for both
+configurations, byte for byte.
 
 1.49 Slow settling of integ1 at ss, 3.0 V, 85 C
 ------------------------------------------------
