@@ -5,10 +5,15 @@
 namespace eval loop {
     variable model [file normalize [file join [file dirname [info script]] .. model]]
     variable reals {
-        DC AMPLITUDE CYCLES B1 B2 W0 W1 W2 VFS GAIN1 FALL1 SWING1 GAIN2 FALL2 SWING2 SETTLE SLEW
-        KTC_RMS OTA_RMS OFFSET HYST
+        DC AMPLITUDE CYCLES B1 B2 W0 W1 W2 VFS GAIN1 FALL1 SWING1 GAIN2 FALL2 SWING2
+        SAMPLE_HIGH0 SAMPLE_HIGH1 SAMPLE_HIGH2 SAMPLE_HIGH3
+        SAMPLE_LOW0 SAMPLE_LOW1 SAMPLE_LOW2 SAMPLE_LOW3
+        STEP_OFFSET SETTLE BEND SLEW KTC_RMS OTA_RMS OFFSET HYST DITHER_RMS
     }
-    variable integers {CLOCKS SEED}
+    variable integers {CLOCKS}
+
+    # set at run time, not compiled in
+    variable starts {SEED PHASE}
 }
 
 # One tool run, with its output as the error text on a failure
@@ -46,17 +51,20 @@ proc loop::bits {path clocks} {
     return $bits
 }
 
-# Compile and run in dir
-# Returns a dict of bits (clocks 1 to CLOCKS), peak_v1 and peak_v2. The
-# parameters left out keep the defaults of the testbench.
-proc loop::run {dir {parameters {}}} {
+# Compiled model in dir
+# The parameters left out keep the defaults of the testbench; SEED and
+# PHASE are not compiled in and are ignored here.
+proc loop::compile {dir parameters} {
     variable model
     variable reals
     variable integers
+    variable starts
 
     set overrides {}
     dict for {name value} $parameters {
-        if {$name in $integers} {
+        if {$name in $starts} {
+            continue
+        } elseif {$name in $integers} {
             set kind integer
         } elseif {$name in $reals} {
             set kind double
@@ -73,17 +81,32 @@ proc loop::run {dir {parameters {}}} {
     }
 
     file mkdir $dir
-    set dir [file normalize $dir]
-    set image [file join $dir loop.vvp]
-    set path [file join $dir bits.txt]
-    file delete -force $image $path
-
-    # Compile and run
+    set image [file join [file normalize $dir] loop.vvp]
+    file delete -force $image
     call iverilog -g2012 -o $image {*}$overrides \
         [file join $model shavix_model.sv] [file join $model shavix_model_tb.sv]
-    set output [call vvp -n $image +bits=$path]
+    return $image
+}
 
-    # Report lines
+# Seed and start phase of a run
+proc loop::start {seed phase} {
+    if {![string is wideinteger -strict $seed] || $seed < 0} {
+        error "seed $seed is not a whole number"
+    }
+    if {![string is double -strict $phase]} {
+        error "phase $phase is not a number"
+    }
+    return [list +seed=$seed +phase=$phase]
+}
+
+# One run of a compiled model, its bits in dir
+# Returns a dict of bits (clocks 1 to CLOCKS), peak_v1 and peak_v2.
+proc loop::simulate {image dir {seed 1} {phase 0}} {
+    file mkdir $dir
+    set path [file join [file normalize $dir] bits.txt]
+    file delete -force $path
+    set output [call vvp -n $image +bits=$path {*}[start $seed $phase]]
+
     set result {}
     foreach name {peak_v1 peak_v2 clocks} {
         if {![regexp -line "^$name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
@@ -93,4 +116,63 @@ proc loop::run {dir {parameters {}}} {
     }
     dict set result bits [bits $path [dict get $result clocks]]
     return [dict remove $result clocks]
+}
+
+# Compile and run in dir, with SEED and PHASE from the parameters
+proc loop::run {dir {parameters {}}} {
+    set seed [expr {[dict exists $parameters SEED] ? [dict get $parameters SEED] : 1}]
+    set phase [expr {[dict exists $parameters PHASE] ? [dict get $parameters PHASE] : 0}]
+    start $seed $phase
+    set image [compile $dir $parameters]
+    return [simulate $image $dir $seed $phase]
+}
+
+# One compile, one run for each seed and start phase pair of starts
+proc loop::runs {dir parameters starts} {
+    set image [compile $dir $parameters]
+    set results {}
+    set index 0
+    foreach pair $starts {
+        lassign $pair seed phase
+        lappend results [simulate $image [file join $dir run$index] $seed $phase]
+        incr index
+    }
+    return $results
+}
+
+# Next v1 and v2 of the model from each clock's state
+# states is a list of {x v1 v2 y}, y 1 or -1, for consecutive clocks from
+# reset; the result holds the model's {v1 v2} after each.
+proc loop::replay {dir parameters states} {
+    set image [compile $dir $parameters]
+    set input [file join [file normalize $dir] states.txt]
+    set output [file join [file normalize $dir] next.txt]
+    file delete -force $output
+    set chan [open $input w]
+    foreach state $states {
+        if {[llength $state] != 4} {
+            close $chan
+            error "state \"$state\" is not x v1 v2 y"
+        }
+        puts $chan [join $state " "]
+    }
+    close $chan
+    set text [call vvp -n $image +states=$input +next=$output]
+    if {![regexp -line {^clocks (\d+)$} $text -> count] || $count != [llength $states]} {
+        error "vvp replayed no [llength $states] clocks:\n$text"
+    }
+
+    set chan [open $output r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {[llength $lines] != [llength $states]} {
+        error "$output: [llength $lines] states, expected [llength $states]"
+    }
+    foreach line $lines {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "$output: garbled line \"$line\""
+        }
+    }
+    return $lines
 }

@@ -19,9 +19,9 @@ namespace eval sweep {
         listening {fs 2.56e6  band 4e3}
     }
 
-    # every model parameter but the stimulus
+    # every model parameter but the stimulus and the dither
     variable names [lmap name $loop::reals {
-        if {$name in {DC AMPLITUDE CYCLES}} continue
+        if {$name in {DC AMPLITUDE CYCLES DITHER_RMS}} continue
         set name
     }]
 }
