@@ -4,8 +4,9 @@
 
 // Parameters are set at compile time (iverilog -Pshavix_model_tb.NAME=VALUE),
 // the files, seed and start phase at run time (vvp ... +bits=FILE +seed=N
-// +phase=RADIANS). With +states=FILE the model replays one clock a line of
-// that file, "x v1 v2 y", and +next=FILE receives its v1 and v2 after each.
+// +phase=RADIANS). +trace=FILE records each clock's x, v1, v2 and bit. With
+// +states=FILE the model replays one clock a line of a file in that form,
+// and +next=FILE receives its v1 and v2 after each.
 module shavix_model_tb #(
     parameter real DC           = 0.0,
     parameter real AMPLITUDE    = 0.0,
@@ -58,8 +59,9 @@ module shavix_model_tb #(
     real             v1, v2;
     real             peak_v1 = 0.0;
     real             peak_v2 = 0.0;
-    string           path, states, next;
-    int              file;
+    real             before_v1, before_v2;
+    string           path, states, next, trace;
+    int              file, trace_file;
 
     shavix_model #(
         .B1(B1), .B2(B2), .W0(W0), .W1(W1), .W2(W2), .VFS(VFS),
@@ -149,16 +151,32 @@ module shavix_model_tb #(
             $fatal(1, "cannot write %s", path);
         end
 
+        trace_file = 0;
+        if ($value$plusargs("trace=%s", trace)) begin
+            trace_file = $fopen(trace, "w");
+            if (trace_file == 0) begin
+                $fatal(1, "cannot write %s", trace);
+            end
+        end
+
         // Drive and record
         for (int n = 0; n < CLOCKS; n++) begin
-            x = DC + AMPLITUDE * $sin(STEP * n + phase);
+            x         = DC + AMPLITUDE * $sin(STEP * n + phase);
+            before_v1 = v1;
+            before_v2 = v2;
             tick();
             $fdisplay(file, "%0d", y ? 1 : -1);
+            if (trace_file != 0) begin
+                $fdisplay(trace_file, "%.12e %.12e %.12e %0d", x, before_v1, before_v2, y ? 1 : -1);
+            end
             peak_v1 = peak(peak_v1, v1);
             peak_v2 = peak(peak_v2, v2);
         end
 
         $fclose(file);
+        if (trace_file != 0) begin
+            $fclose(trace_file);
+        end
         $display("peak_v1 %.9e", peak_v1);
         $display("peak_v2 %.9e", peak_v2);
         $display("clocks %0d", CLOCKS);

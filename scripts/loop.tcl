@@ -100,12 +100,15 @@ proc loop::start {seed phase} {
 }
 
 # One run of a compiled model, its bits in dir
-# Returns a dict of bits (clocks 1 to CLOCKS), peak_v1 and peak_v2.
-proc loop::simulate {image dir {seed 1} {phase 0}} {
+# Returns a dict of bits (clocks 1 to CLOCKS), peak_v1 and peak_v2, and with
+# trace set also states, each clock's {x v1 v2 y}.
+proc loop::simulate {image dir {seed 1} {phase 0} {trace 0}} {
     file mkdir $dir
     set path [file join [file normalize $dir] bits.txt]
-    file delete -force $path
-    set output [call vvp -n $image +bits=$path {*}[start $seed $phase]]
+    set states [file join [file normalize $dir] trace.txt]
+    file delete -force $path $states
+    set record [expr {$trace ? [list +trace=$states] : {}}]
+    set output [call vvp -n $image +bits=$path {*}[start $seed $phase] {*}$record]
 
     set result {}
     foreach name {peak_v1 peak_v2 clocks} {
@@ -115,7 +118,35 @@ proc loop::simulate {image dir {seed 1} {phase 0}} {
         dict set result $name $value
     }
     dict set result bits [bits $path [dict get $result clocks]]
+    if {$trace} {
+        dict set result states [table $states 4 [dict get $result clocks]]
+    }
     return [dict remove $result clocks]
+}
+
+# Rows of numbers written by the testbench, width numbers a row
+proc loop::table {path width count} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {[llength $lines] != $count} {
+        error "$path: [llength $lines] lines, expected $count"
+    }
+    foreach line $lines {
+        if {[llength $line] != $width} {
+            error "$path: garbled line \"$line\""
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || [string is integer -strict $value] == 0
+                && ![regexp {^[-+0-9.eE]+$} $value]} {
+                error "$path: garbled line \"$line\""
+            }
+        }
+    }
+    return $lines
 }
 
 # Compile and run in dir, with SEED and PHASE from the parameters
@@ -162,17 +193,5 @@ proc loop::replay {dir parameters states} {
         error "vvp replayed no [llength $states] clocks:\n$text"
     }
 
-    set chan [open $output r]
-    set lines [split [string trim [read $chan]] \n]
-    close $chan
-    if {[llength $lines] != [llength $states]} {
-        error "$output: [llength $lines] states, expected [llength $states]"
-    }
-    foreach line $lines {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
-            error "$output: garbled line \"$line\""
-        }
-    }
-    return $lines
+    return [table $output 2 [llength $states]]
 }

@@ -24,7 +24,13 @@ namespace eval model {
     variable clocks    65536
     variable cycles    7
     variable amplitude 0.6
-    variable seed      1
+
+    # Runs of each configuration, with seeds 1 to runs and start phases
+    # spread over half a period, because a sine started half a period later
+    # gives the same noise. The contributions' base carries a dither of this
+    # share of vfs, rms, at the comparator input.
+    variable runs   8
+    variable dither 0.25
 }
 
 # ------------------------------------------------------------ fitting ---
@@ -402,53 +408,77 @@ proc model::parameters {settings} {
 }
 
 # ------------------------------------------------------------ model runs ---
-# In-band share of each effect
-# The two noise sources are white, so theirs is their variance times
-# 2 band/fs. Each other effect is the in-band noise and distortion of a run
-# with that effect alone, less that of the run with the capacitor ratios
-# alone (quantization), and moves with the loop's own pattern by about
-# 1e-11 V^2 from run to run. Leakage is counted apart, so distortion is the
-# gain fall alone.
-proc model::contributions {dir parameters band} {
+# Seed and start phase of each run
+proc model::starts {} {
+    variable runs
+    set result {}
+    for {set index 0} {$index < $runs} {incr index} {
+        lappend result [list [expr {$index + 1}] [expr {acos(-1) * $index / $runs}]]
+    }
+    return $result
+}
+
+# Pooled measurement of one configuration over every start
+proc model::pooled {dir values vfs band} {
     variable clocks
     variable cycles
     variable amplitude
-    variable seed
-    set stimulus [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE $amplitude SEED $seed]
-    set base [dict filter $parameters key B1 B2 W0 W1 W2 VFS]
-    set groups {
-        leakage    {GAIN1 GAIN2}
-        settling   {SETTLE SLEW}
-        distortion {GAIN1 GAIN2 FALL1 FALL2 SWING1 SWING2}
-        quantizer  {OFFSET HYST}
+    set stimulus [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE $amplitude]
+    set measurements {}
+    set peak_v1 0.0
+    set peak_v2 0.0
+    foreach run [loop::runs $dir [dict merge $stimulus $values] [starts]] {
+        lappend measurements [sndr::measure [dict get $run bits] $vfs $cycles $band]
+        set peak_v1 [expr {max($peak_v1, [dict get $run peak_v1])}]
+        set peak_v2 [expr {max($peak_v2, [dict get $run peak_v2])}]
     }
+    set result [sndr::pooled $measurements]
+    dict set result noises [lmap measured $measurements {dict get $measured noise_v2}]
+    dict set result peak_v1 $peak_v1
+    dict set result peak_v2 $peak_v2
+    return $result
+}
+
+# In-band share of each effect
+# The two noise sources are white, so theirs is their variance times
+# 2 band/fs. Quantization is the loop with its capacitor ratios alone. Each
+# other effect is the mean in-band noise of runs with that effect on a
+# dithered base, less that of the base, run for run with the same seeds and
+# start phases; its standard error is printed beside it, because the loop's
+# pattern still moves each run's noise by about 1e-11 V^2.
+proc model::contributions {dir parameters band} {
+    variable clocks
+    variable runs
+    variable dither
     set vfs [dict get $parameters VFS]
-    set runs [dict create quantization $base]
-    dict for {name keys} $groups {
-        dict set runs $name [dict merge $base [dict filter $parameters key {*}$keys]]
-    }
-    dict set runs full $parameters
-
-    set results [dict create]
-    dict for {name values} $runs {
-        file mkdir [file join $dir loop_$name]
-        set run [loop::run [file join $dir loop_$name] [dict merge $stimulus $values]]
-        set measured [sndr::measure [dict get $run bits] $vfs $cycles $band]
-        dict set measured peak_v1 [dict get $run peak_v1]
-        dict set measured peak_v2 [dict get $run peak_v2]
-        dict set results $name $measured
+    set ratios [dict filter $parameters key B1 B2 W0 W1 W2 VFS]
+    set base [dict merge $ratios [dict create DITHER_RMS [expr {$dither * $vfs}]]]
+    set groups {
+        sampling  {SAMPLE_HIGH0 SAMPLE_HIGH1 SAMPLE_HIGH2 SAMPLE_HIGH3
+                   SAMPLE_LOW0 SAMPLE_LOW1 SAMPLE_LOW2 SAMPLE_LOW3}
+        settling  {STEP_OFFSET SETTLE BEND SLEW}
+        gain      {GAIN1 GAIN2 FALL1 FALL2 SWING1 SWING2}
+        quantizer {OFFSET HYST}
     }
 
-    set quantization [dict get $results quantization noise_v2]
+    set full [pooled [file join $dir loop_full] $parameters $vfs $band]
+    set quantization [pooled [file join $dir loop_quantization] $ratios $vfs $band]
+    set reference [dict get [pooled [file join $dir loop_base] $base $vfs $band] noises]
+
     set share [expr {2.0 * $band / $clocks}]
-    set figures [dict create quantization_v2 $quantization \
+    set figures [dict create quantization_v2 [dict get $quantization noise_v2] \
         kt_c_v2       [expr {pow([dict get $parameters KTC_RMS], 2) * $share}] \
         ota_noise_v2  [expr {pow([dict get $parameters OTA_RMS], 2) * $share}]]
     dict for {name keys} $groups {
-        set reference [expr {$name eq "distortion" ? [dict get $results leakage noise_v2] : $quantization}]
-        dict set figures ${name}_v2 [expr {[dict get $results $name noise_v2] - $reference}]
+        set values [dict merge $base [dict filter $parameters key {*}$keys]]
+        set noises [dict get [pooled [file join $dir loop_$name] $values $vfs $band] noises]
+        set differences [lmap noise $noises before $reference {expr {$noise - $before}}]
+        set mean [expr {[tcl::mathop::+ {*}$differences] / $runs}]
+        set squares [tcl::mathop::+ {*}[lmap value $differences {expr {($value - $mean) ** 2}}]]
+        dict set figures ${name}_v2 $mean
+        dict set figures ${name}_error_v2 [expr {sqrt($squares / ($runs - 1) / $runs)}]
     }
-    return [list $figures [dict get $results full]]
+    return [list $figures $full]
 }
 
 # Parameters as report notes
@@ -503,10 +533,13 @@ if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
     set power [dict get $context power_mw]
     set sndr [dict get $full sndr_db]
     set figures [dict create \
-        sndr_db    $sndr \
-        fom_db     [expr {$sndr + 10 * log10($bandwidth / ($power * 1e-3))}] \
-        signal_v2  [dict get $full signal_v2] \
-        noise_v2   [dict get $full noise_v2]]
+        sndr_db     $sndr \
+        sndr_min_db [dict get $full sndr_min_db] \
+        spread_db   [dict get $full spread_db] \
+        runs        [dict get $full runs] \
+        fom_db      [expr {$sndr + 10 * log10($bandwidth / ($power * 1e-3))}] \
+        signal_v2   [dict get $full signal_v2] \
+        noise_v2    [dict get $full noise_v2]]
     set figures [dict merge $figures $contributions]
     dict set figures peak_v1 [dict get $full peak_v1]
     dict set figures peak_v2 [dict get $full peak_v2]

@@ -131,3 +131,53 @@ proc sndr::mean {bits first last} {
     }
     return [expr {double($total) / ($last - $first + 1)}]
 }
+
+# Power mean of several runs' measurements
+# The in-band noise of a single-bit loop moves with its start, so the
+# signal and noise powers of the runs are averaged before their ratio is
+# taken. The lowest single-run SNDR and the spread of the runs, highest
+# less lowest, are returned beside it, with the runs' mean spectrum.
+proc sndr::pooled {measurements} {
+    set count [llength $measurements]
+    if {$count < 2} {
+        error "$count runs, expected at least 2"
+    }
+    set signal 0.0
+    set noise 0.0
+    set values {}
+    set powers {}
+    foreach measured $measurements {
+        foreach key {signal_v2 noise_v2 spectrum} {
+            if {![dict exists $measured $key]} {
+                error "a run without $key"
+            }
+        }
+        set run_signal [dict get $measured signal_v2]
+        set run_noise [dict get $measured noise_v2]
+        foreach value [list $run_signal $run_noise] {
+            if {![string is double -strict $value] || $value != $value || $value <= 0} {
+                error "a run's power is not a positive number: $value"
+            }
+        }
+        set signal [expr {$signal + $run_signal / $count}]
+        set noise [expr {$noise + $run_noise / $count}]
+        lappend values [expr {10 * log10($run_signal / $run_noise)}]
+        set levels [dict get $measured spectrum]
+        if {$powers eq ""} {
+            set powers [lrepeat [llength $levels] 0.0]
+        } elseif {[llength $levels] != [llength $powers]} {
+            error "spectra of [llength $powers] and [llength $levels] bins"
+        }
+        set index 0
+        foreach level $levels {
+            lset powers $index [expr {[lindex $powers $index] + pow(10, $level / 10.0) / $count}]
+            incr index
+        }
+    }
+    set lowest [tcl::mathfunc::min {*}$values]
+    set highest [tcl::mathfunc::max {*}$values]
+    return [dict create sndr_db [expr {10 * log10($signal / $noise)}] \
+                sndr_min_db $lowest spread_db [expr {$highest - $lowest}] \
+                signal_v2 $signal noise_v2 $noise runs $count \
+                spectrum [lmap power $powers {expr {10 * log10($power)}}]]
+}

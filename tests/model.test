@@ -187,5 +187,33 @@ test agree-model-mean "the model at half scale with ideal parameters" -body {
     format %.4f [agree::model_mean $scratch $parameters]
 } -result {0.5000}
 
+# ----------------------------------------------------------- model runs ---
+test model-starts "distinct seeds and phases within half a period" -body {
+    set starts [model::starts]
+    list [llength $starts] [llength [lsort -unique [lmap start $starts {lindex $start 0}]]] \
+        [expr {[tcl::mathfunc::max {*}[lmap start $starts {lindex $start 1}]] < acos(-1)}] \
+        [lindex $starts 0 1]
+} -result {8 8 1 0.0}
+
+# Short records: 4096 clocks, 3 runs, a band of 32 bins, so the third
+# harmonic of the 7-bin sine is in band. A transfer d (1 - s d^2) with
+# d = b1 (x - y vfs) leaves in band 2 s b1^2 x^3 referred to the input, a
+# third harmonic of 2 s b1^2 A^3/4 (9.11e-7 V^2 at s = 0.05, A = 0.6 V),
+# and a group whose parameters equal the base's must read exactly zero.
+test model-contributions-known "a slewing transfer's third harmonic, an idle group at zero" -body {
+    set saved [list $model::clocks $model::runs]
+    set model::clocks 4096
+    set model::runs 3
+    set parameters [dict create B1 0.5 B2 0.5 W0 1.0 W1 4.0 W2 4.0 VFS 1.2 \
+        GAIN1 1e12 GAIN2 1e12 FALL1 0 FALL2 0 SWING1 1 SWING2 1 \
+        STEP_OFFSET 0 SETTLE 1 BEND 0 SLEW 0.05 OFFSET 0 HYST 0 KTC_RMS 1e-3 OTA_RMS 0]
+    lassign [model::contributions [file join $scratch contributions] $parameters 32] figures full
+    lassign $saved model::clocks model::runs
+    set harmonic [expr {(2 * 0.05 * 0.25 * 0.6 ** 3 / 4) ** 2 / 2}]
+    dict with figures {}
+    list [near [expr {$settling_v2 / $harmonic}] 1 0.2] [expr {$settling_v2 > 4 * $settling_error_v2}] \
+        $quantizer_v2 $quantizer_error_v2 $sampling_v2 [format %.5g $kt_c_v2] [dict get $full runs]
+} -result {1 1 0.0 0.0 0.0 1.5625e-08 3}
+
 file delete -force $scratch
 cleanupTests

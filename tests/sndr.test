@@ -117,5 +117,37 @@ test sndr-mean-range "a clock range beyond the bits fails" -body {
     sndr::mean {1 1 -1} 2 4
 } -returnCodes error -result {clocks 2 to 4 outside the 3 bits}
 
+# Pooled runs
+proc run_measure {signal noise levels} {
+    dict create signal_v2 $signal noise_v2 $noise spectrum $levels
+}
+
+test sndr-pooled-known "power mean, lowest run and spread in both orders" -body {
+    set low [run_measure 0.18 3e-10 {-10 -20}]
+    set high [run_measure 0.18 1e-10 {-20 -40}]
+    lmap order [list [list $low $high] [list $high $low]] {
+        set pooled [sndr::pooled $order]
+        list [format %.3f [dict get $pooled sndr_db]] [format %.3f [dict get $pooled sndr_min_db]] \
+            [format %.3f [dict get $pooled spread_db]] [format %.4g [dict get $pooled noise_v2]] \
+            [lmap level [dict get $pooled spectrum] {format %.3f $level}]
+    }
+} -result {{89.542 87.782 4.771 2e-10 {-12.596 -22.967}} {89.542 87.782 4.771 2e-10 {-12.596 -22.967}}}
+
+test sndr-pooled-one "a single run fails" -body {
+    sndr::pooled [list [run_measure 0.18 1e-10 {-10}]]
+} -returnCodes error -result {1 runs, expected at least 2}
+
+test sndr-pooled-missing "a run without its noise fails" -body {
+    sndr::pooled [list [run_measure 0.18 1e-10 {-10}] [dict create signal_v2 0.18 spectrum {-10}]]
+} -returnCodes error -result {a run without noise_v2}
+
+test sndr-pooled-zero "a run of zero noise fails" -body {
+    sndr::pooled [list [run_measure 0.18 1e-10 {-10}] [run_measure 0.18 0 {-10}]]
+} -returnCodes error -result {a run's power is not a positive number: 0}
+
+test sndr-pooled-bins "spectra of unequal length fail" -body {
+    sndr::pooled [list [run_measure 0.18 1e-10 {-10 -20}] [run_measure 0.18 1e-10 {-10}]]
+} -returnCodes error -result {spectra of 2 and 1 bins}
+
 file delete -force $scratch
 cleanupTests
