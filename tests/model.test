@@ -215,5 +215,66 @@ test model-contributions-known "a slewing transfer's third harmonic, an idle gro
         $quantizer_v2 $quantizer_error_v2 $sampling_v2 [format %.5g $kt_c_v2] [dict get $full runs]
 } -result {1 1 0.0 0.0 0.0 1.5625e-08 3}
 
+# ------------------------------------------------------------- one step ---
+# The model's own trajectory, from a traced run at half scale
+proc own_trajectory {dir parameters} {
+    set image [loop::compile $dir [dict merge $parameters {DC 0.6 CLOCKS 288}]]
+    set run [loop::simulate $image $dir 1 0 1]
+    set states [lmap state [dict get $run states] {lrange $state 1 2}]
+    set bits [lmap state [dict get $run states] {lindex $state 3}]
+    list $states $bits
+}
+
+set ideal [dict create B1 0.5 B2 0.5 W0 1.0 W1 4.0 W2 4.0 VFS 1.2 GAIN1 2e4 GAIN2 5e3 \
+    SETTLE 0.998 SLEW 0.001 SAMPLE_HIGH1 -1e-3 SAMPLE_LOW1 -2e-3]
+
+# 87 uV is the limit of the agree_step row
+test agree-residual-own "the model's own trajectory leaves no residual" -body {
+    lassign [own_trajectory [file join $scratch own] $ideal] states bits
+    lassign [agree::residuals [file join $scratch own] $ideal 0.6 $states $bits 33 288] first second
+    list [expr {[lindex [agree::spread $first] 1] < 1e-9}] [expr {[lindex [agree::spread $second] 1] < 1e-9}] \
+        [llength $first]
+} -result {1 1 255}
+
+test agree-residual-slip "bits one clock late fail" -body {
+    lassign [own_trajectory [file join $scratch slip] $ideal] states bits
+    set late [linsert [lrange $bits 0 end-1] 0 [lindex $bits 0]]
+    lassign [agree::residuals [file join $scratch slip] $ideal 0.6 $states $late 33 288] first
+    expr {[lindex [agree::spread $first] 1] > 87e-6}
+} -result 1
+
+test agree-residual-b1 "a doubled b1 fails" -body {
+    lassign [own_trajectory [file join $scratch double] $ideal] states bits
+    set doubled [dict replace $ideal B1 1.0]
+    lassign [agree::residuals [file join $scratch double] $doubled 0.6 $states $bits 33 288] first
+    expr {[lindex [agree::spread $first] 1] > 87e-6}
+} -result 1
+
+test agree-spread-known "mean and rms about it" -body {
+    lmap value [agree::spread {1.0 3.0 5.0 7.0}] {format %.4f $value}
+} -result {4.0000 2.2361}
+
+test agree-states-missing "a run without its states fails" -body {
+    agree::states [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*dc_states.txt: missing}
+
+test agree-states-gap "a clock left out fails" -body {
+    set dir [file join $scratch gap]
+    file mkdir $dir
+    write_file [file join $dir dc_states.txt] " clock fall v1 v2\n 1 1e-6 0.1 0.2\n 2 1.1e-6 0.1 0.2\n 4 1.3e-6 0.1 0.2\n"
+    agree::states $dir
+} -returnCodes error -match glob -result {*clock 4 where 3 was expected}
+
+test agree-states-nan "a state that is not a number fails" -body {
+    set dir [file join $scratch nan]
+    file mkdir $dir
+    write_file [file join $dir dc_states.txt] " clock fall v1 v2\n 1 1e-6 0.1 0.2\n 2 1.1e-6 nan 0.2\n 3 1.2e-6 0.1 0.2\n"
+    agree::states $dir
+} -returnCodes error -match glob -result {*clock 2: not a number: nan}
+
+test agree-residual-range "clocks beyond the states fail" -body {
+    agree::residuals $scratch $ideal 0.6 {{0 0} {0 0} {0 0}} {1 1 1} 2 4
+} -returnCodes error -result {clocks 2 to 4 outside the 3 states and 3 bits}
+
 file delete -force $scratch
 cleanupTests
