@@ -66,7 +66,7 @@ layout-png: build/layout/integ1.gds
 
 # ---------------------------------------------------------------- main job ---
 # Half-scale DC input at the typical corner, in each mode
-dc: netlists
+dc: netlists layout
 	signoff sim signoff/shavix.toml dc --corner tt --samples 0
 
 # ------------------------------------------------------------------- tests ---

@@ -2,11 +2,12 @@ Shavix modulator, supply power for the figure of merit
 * ----------------------------------------------------------------------------
 * model_power.sp    whole modulator, short run, supply power
 * ----------------------------------------------------------------------------
-* Run by scripts/model.tcl. The input is DC at -6 dBFS, and the power is
-* averaged over clocks 13 to 24, after start-up.
+* Run by scripts/model.tcl. The input is DC at the peak of the -6 dBFS
+* sine of the model's SNDR (vfs/2), and the power is averaged over clocks 13
+* to 24, after start-up.
 
 .param clocks = 24
-.param xin    = {vfs / 4}
+.param xin    = {vfs / 2}
 .include benches/modulator.inc
 
 .control
