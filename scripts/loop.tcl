@@ -2,6 +2,8 @@
 # loop.tcl    runs the real-number model of the loop in Icarus
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] sndr.tcl]
+
 namespace eval loop {
     variable model [file normalize [file join [file dirname [info script]] .. model]]
     variable reals {
@@ -13,7 +15,7 @@ namespace eval loop {
     variable integers {CLOCKS}
 
     # set at run time, not compiled in
-    variable starts {SEED PHASE}
+    variable runtime {SEED PHASE}
 }
 
 # One tool run, with its output as the error text on a failure
@@ -58,11 +60,11 @@ proc loop::compile {dir parameters} {
     variable model
     variable reals
     variable integers
-    variable starts
+    variable runtime
 
     set overrides {}
     dict for {name value} $parameters {
-        if {$name in $starts} {
+        if {$name in $runtime} {
             continue
         } elseif {$name in $integers} {
             set kind integer
@@ -158,6 +160,16 @@ proc loop::run {dir {parameters {}}} {
     return [simulate $image $dir $seed $phase]
 }
 
+# Seeds 1 to count with start phases spread over half a period, because a
+# sine started half a period later gives the same noise
+proc loop::starts {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [list [expr {$index + 1}] [expr {acos(-1) * $index / $count}]]
+    }
+    return $result
+}
+
 # One compile, one run for each seed and start phase pair of starts
 proc loop::runs {dir parameters starts} {
     set image [compile $dir $parameters]
@@ -169,6 +181,24 @@ proc loop::runs {dir parameters starts} {
         incr index
     }
     return $results
+}
+
+# Pooled SNDR of one compiled configuration over every start, with each
+# run's noise and the peaks of the integrators over all runs
+proc loop::pooled {dir parameters starts vfs cycles band} {
+    set measurements {}
+    set peak_v1 0.0
+    set peak_v2 0.0
+    foreach run [runs $dir $parameters $starts] {
+        lappend measurements [sndr::measure [dict get $run bits] $vfs $cycles $band]
+        set peak_v1 [expr {max($peak_v1, [dict get $run peak_v1])}]
+        set peak_v2 [expr {max($peak_v2, [dict get $run peak_v2])}]
+    }
+    set result [sndr::pooled $measurements]
+    dict set result noises [lmap measured $measurements {dict get $measured noise_v2}]
+    dict set result peak_v1 $peak_v1
+    dict set result peak_v2 $peak_v2
+    return $result
 }
 
 # Next v1 and v2 of the model from each clock's state

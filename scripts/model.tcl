@@ -25,10 +25,8 @@ namespace eval model {
     variable cycles    7
     variable amplitude 0.6
 
-    # Runs of each configuration, with seeds 1 to runs and start phases
-    # spread over half a period, because a sine started half a period later
-    # gives the same noise. The contributions' base carries a dither of this
-    # share of vfs, rms, at the comparator input.
+    # Runs of each configuration, and the dither of the contributions' base
+    # at the comparator input, rms as a share of vfs
     variable runs   8
     variable dither 0.25
 }
@@ -408,35 +406,14 @@ proc model::parameters {settings} {
 }
 
 # ------------------------------------------------------------ model runs ---
-# Seed and start phase of each run
-proc model::starts {} {
-    variable runs
-    set result {}
-    for {set index 0} {$index < $runs} {incr index} {
-        lappend result [list [expr {$index + 1}] [expr {acos(-1) * $index / $runs}]]
-    }
-    return $result
-}
-
 # Pooled measurement of one configuration over every start
 proc model::pooled {dir values vfs band} {
+    variable runs
     variable clocks
     variable cycles
     variable amplitude
     set stimulus [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE $amplitude]
-    set measurements {}
-    set peak_v1 0.0
-    set peak_v2 0.0
-    foreach run [loop::runs $dir [dict merge $stimulus $values] [starts]] {
-        lappend measurements [sndr::measure [dict get $run bits] $vfs $cycles $band]
-        set peak_v1 [expr {max($peak_v1, [dict get $run peak_v1])}]
-        set peak_v2 [expr {max($peak_v2, [dict get $run peak_v2])}]
-    }
-    set result [sndr::pooled $measurements]
-    dict set result noises [lmap measured $measurements {dict get $measured noise_v2}]
-    dict set result peak_v1 $peak_v1
-    dict set result peak_v2 $peak_v2
-    return $result
+    return [loop::pooled $dir [dict merge $stimulus $values] [loop::starts $runs] $vfs $cycles $band]
 }
 
 # In-band share of each effect

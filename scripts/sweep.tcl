@@ -11,7 +11,7 @@ foreach script {wave.tcl loop.tcl sndr.tcl} {
 namespace eval sweep {
     variable clocks 65536
     variable cycles 7
-    variable seed   1
+    variable runs   8
 
     # clock and band of each mode, in Hz
     variable modes {
@@ -86,18 +86,18 @@ proc sweep::parameters {dir} {
 proc sweep::run {parameters mode work} {
     variable clocks
     variable cycles
-    variable seed
+    variable runs
     set band [band $mode]
     set vfs [dict get $parameters VFS]
     set results {}
     foreach level [levels] {
         set dir [file join $work level_$level]
-        set stimulus [dict create CLOCKS $clocks CYCLES $cycles SEED $seed \
-            AMPLITUDE [amplitude $level $vfs]]
-        set loop [loop::run $dir [dict merge $parameters $stimulus]]
-        set sndr [dict get [sndr::measure [dict get $loop bits] $vfs $cycles $band] sndr_db]
+        set stimulus [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE [amplitude $level $vfs]]
+        set pooled [loop::pooled $dir [dict merge $parameters $stimulus] [loop::starts $runs] \
+            $vfs $cycles $band]
+        set sndr [dict get $pooled sndr_db]
         puts [format "%-9s %4d dBFS  SNDR %7.2f dB  peak v1 %.3f V  v2 %.3f V" $mode $level $sndr \
-            [dict get $loop peak_v1] [dict get $loop peak_v2]]
+            [dict get $pooled peak_v1] [dict get $pooled peak_v2]]
         lappend results $level $sndr
     }
     return $results

@@ -189,7 +189,7 @@ test agree-model-mean "the model at half scale with ideal parameters" -body {
 
 # ----------------------------------------------------------- model runs ---
 test model-starts "distinct seeds and phases within half a period" -body {
-    set starts [model::starts]
+    set starts [loop::starts 8]
     list [llength $starts] [llength [lsort -unique [lmap start $starts {lindex $start 0}]]] \
         [expr {[tcl::mathfunc::max {*}[lmap start $starts {lindex $start 1}]] < acos(-1)}] \
         [lindex $starts 0 1]
