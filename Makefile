@@ -16,7 +16,7 @@ CROSSING_BENCHES := clkgen comparator ota1 ota2 noise integ1_step model
 CROSSING_OUT     := crossing
 LAYOUT   := ota1 integ1_network integ1
 
-.PHONY: all netlists layout layout-png dc model-lint unit test crossings datasheet characteristics clean
+.PHONY: all netlists layout layout-png dc model-lint unit test crossings slow-hot datasheet characteristics clean
 all: netlists layout
 
 # ---------------------------------------------------------------- netlists ---
@@ -101,6 +101,12 @@ crossings: netlists layout
 	    signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	        | tee runs/$(CROSSING_OUT)_$$corner.txt; \
 	done
+
+# The 288-clock dc rows and the agreement bench at slow_hot, outside CI
+slow-hot: netlists layout
+	@mkdir -p runs
+	signoff sim signoff/shavix.toml dc --corner slow_hot --samples 3 -j $(JOBS) | tee runs/slow_hot_dc.txt
+	signoff sim signoff/shavix.toml agree --corner slow_hot --samples 0 -j $(JOBS) | tee runs/slow_hot_agree.txt
 
 # --------------------------------------------------------------- datasheet ---
 # Model at tt in each mode, its SNDR sweep into runs/ and the plots in doc/
