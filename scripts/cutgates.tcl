@@ -415,7 +415,11 @@ proc cutgates::rewrite {netlist cell leaves nets} {
     set cell [string tolower $cell]
     set definition [dict get $netlist subckts $cell]
     set body {}
-    lappend body "* $cell flattened, gates of [join $nets {, }] cut"
+    if {[llength $nets]} {
+        lappend body "* $cell flattened, gates of [join $nets {, }] cut"
+    } else {
+        lappend body "* $cell flattened"
+    }
     lappend body [card [list .subckt $cell {*}[dict get $definition ports]]]
     foreach item $leaves {
         lappend body [card [list [dict get $item name] {*}[dict get $item nodes] {*}[dict get $item rest]]]

@@ -20,6 +20,13 @@ namespace eval model {
     variable swing1 0.9
     variable swing2 0.5
 
+    # loop decks: warm-up clocks, input levels of the sampling deck and
+    # the swing it keeps v1 in, inputs of the y = +1 steps in units of vfs
+    variable warm   12
+    variable levels 13
+    variable limit  0.9
+    variable steps  {-0.5 -0.25 0 0.25 0.5 0.75}
+
     # coherent -6 dBFS sine near 1 kHz (audio) and 270 Hz (listening)
     variable clocks    65536
     variable cycles    7
@@ -31,17 +38,23 @@ namespace eval model {
 # Least-squares fit of y to the sum of c_k x^(powers_k), coefficients in
 # the order of the powers
 proc model::fit {xs ys powers} {
-    set size [llength $powers]
-    if {[llength $xs] < $size + 1} {
-        error "[llength $xs] points for a fit of $size terms"
+    set rows [lmap x $xs {lmap power $powers {expr {pow($x, $power)}}}]
+    return [least_squares $rows $ys]
+}
+
+# Least-squares fit of y to the sum of c_k t_k, with the terms t_k of each
+# point in a row of rows
+proc model::least_squares {rows ys} {
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size + 1} {
+        error "[llength $rows] points for a fit of $size terms"
     }
     for {set i 0} {$i < $size} {incr i} {
         for {set j 0} {$j <= $size} {incr j} {
             set normal($i,$j) 0.0
         }
     }
-    foreach x $xs y $ys {
-        set terms [lmap power $powers {expr {pow($x, $power)}}]
+    foreach terms $rows y $ys {
         for {set i 0} {$i < $size} {incr i} {
             for {set j 0} {$j < $size} {incr j} {
                 set normal($i,$j) [expr {$normal($i,$j) + [lindex $terms $i] * [lindex $terms $j]}]
@@ -265,27 +278,366 @@ proc model::balanced {pair where} {
     return [expr {($first + $second) / 2}]
 }
 
+# ------------------------------------------------------- loop schedules ---
+# Each schedule is a list of {x y}, one a clock, x the differential input
+# and y the DAC level that the comparator is made to give in that clock.
+
+# Warm-up that ends after y = +1 with v1 near 0
+# The supply ramp runs in p2 with the comparator's default bit, +1, which
+# moves v1 by about -b1 vfs. The first clock takes that back with x = 0 and
+# y = -1, and the others hold v1 with x = vfs and y = +1, where Cs1 keeps
+# its bottom plates at the reference.
+proc model::warmup {count vfs} {
+    if {$count < 2} {
+        error "warm-up of $count clocks: needs 2 or more"
+    }
+    return [concat [list {0.0 -1}] [lrepeat [expr {$count - 1}] [list $vfs 1]]]
+}
+
+# Every one of count levels from -vfs to +vfs once after each DAC level
+# The sample of a clock is its x with the level of the clock before, so a
+# clock's level also chooses the next sample's. Clocks start after y = +1
+# at v1 = 0. The largest inputs are placed first, while either level is
+# still free, and each clock takes the level that keeps v1 nearest zero
+# within limit.
+proc model::sampling_schedule {b1 vfs count limit} {
+    if {$count < 2} {
+        error "a sampling schedule needs 2 levels or more, not $count"
+    }
+    set pending {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$vfs * (2.0 * $index / ($count - 1) - 1)}]
+        lappend pending [list $x 1] [list $x -1]
+    }
+    set v1 0.0
+    set last 1
+    set clocks {}
+    while {[llength $pending]} {
+        set best {}
+        foreach sample $pending {
+            lassign $sample x before
+            if {$before != $last} continue
+            set rest [lsearch -all -inline -not -exact $pending $sample]
+            foreach level {1 -1} {
+                set next [expr {$v1 + $b1 * ($x - $level * $vfs)}]
+                if {abs($next) > $limit + 1e-9} continue
+                if {[llength $rest] && [lsearch -exact -index 1 $rest $level] < 0} continue
+                set score [list [expr {-abs($x)}] [expr {abs($next)}]]
+                if {$best eq "" || [lindex $score 0] < [lindex $best 0 0] - 1e-9
+                    || ([lindex $score 0] < [lindex $best 0 0] + 1e-9
+                        && [lindex $score 1] < [lindex $best 0 1] - 1e-9)} {
+                    set best [list $score $sample $level $next]
+                }
+            }
+        }
+        if {$best eq ""} {
+            error "no sampling schedule keeps v1 within [format %.3g $limit] V"
+        }
+        lassign $best score sample level v1
+        set pending [lsearch -all -inline -not -exact $pending $sample]
+        lappend clocks [list [lindex $sample 0] $level]
+        set last $level
+    }
+    return $clocks
+}
+
+# Steps of both signs, from both ends of the swing
+# Each input x (in units of vfs) gives the step d = b1 (x - vfs) with
+# y = +1 and its mirror -d with (-x, -1). Each is taken once from v1 = 0
+# out to an end of the swing and once from that end back to 0.
+proc model::step_schedule {vfs inputs} {
+    set clocks {}
+    foreach input $inputs {
+        set x [expr {$input * $vfs}]
+        lappend clocks [list [expr {-$x}] -1] [list $x 1] [list $x 1] [list [expr {-$x}] -1]
+    }
+    return $clocks
+}
+
+# Clock that takes v1 from start to 0 after the warm-up
+# Its sampled error is taken from the HIGH polynomial of sampling, because
+# the warm-up ends with y = +1, and x is found by a few fixed-point steps.
+proc model::opening {start b1 vfs sampling} {
+    set level [expr {$start >= 0 ? 1 : -1}]
+    set target [expr {$level * $vfs - $start / $b1}]
+    set x $target
+    for {set step 0} {$step < 8} {incr step} {
+        set error 0.0
+        foreach power {3 2 1 0} {
+            set error [expr {$error * $x + [dict get $sampling SAMPLE_HIGH$power]}]
+        }
+        set x [expr {$target - $error}]
+    }
+    if {abs($x) > $vfs} {
+        error "v1 of [format %.3f $start] V after the warm-up needs x = [format %.3f $x] V, outside +-$vfs V"
+    }
+    return [list $x $level]
+}
+
+# Schedule include of a deck: clocks, warm and the x and control sources
+# Each clock's value is set in the middle of the p2 before it, with a 1 ns
+# edge, while the input switches are open and the summers are in reset.
+proc model::write_schedule {path clocks warm} {
+    set lines [list ".param clocks = [llength $clocks]" ".param warm   = $warm"]
+    foreach {name node column sign} {vinp inps 0 1 vinn inns 0 -1 vctlp ctlps 1 1 vctln ctlns 1 -1} {
+        set values {}
+        foreach clock $clocks {
+            set value [expr {$sign * [lindex $clock $column]}]
+            if {$column == 0} {
+                # adding 0.0 writes -0 as 0
+                lappend values [format %.9g [expr {$value / 2.0 + 0.0}]]
+            } else {
+                lappend values [expr {$value > 0 ? "{control / 2}" : "{-control / 2}"}]
+            }
+        }
+        lappend lines "$name $node vcms pwl(0 [lindex $values 0]"
+        for {set index 1} {$index < [llength $values]} {incr index} {
+            set change "t1 + $index * tclk - tclk / 4"
+            lappend lines "+ {$change} [lindex $values $index-1] {$change + 1n} [lindex $values $index]"
+        }
+        lset lines end "[lindex $lines end])"
+    }
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+}
+
+# Rows a deck must write: x and the DAC level of each clock after the
+# warm-up, the level of the clock before for the sampling deck
+proc model::expected {clocks warm kind} {
+    set rows {}
+    for {set index $warm} {$index < [llength $clocks]} {incr index} {
+        set x [lindex $clocks $index 0]
+        switch -- $kind {
+            sampling { lappend rows [list $x [lindex $clocks $index-1 1]] }
+            step     { lappend rows [list $x [lindex $clocks $index 1]] }
+            default  { error "no rows of kind $kind" }
+        }
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------- loop probes ---
+# integ1 of the run flattened, so that its inner nets have known names
+proc model::flat_netlist {settings} {
+    set netlist [cutgates::read [dict get $settings netlist]]
+    set leaves [cutgates::flatten $netlist integ1]
+    set path [file join [dict get $settings dir] integ1_flat.spice]
+    set chan [open $path w]
+    puts $chan [cutgates::rewrite $netlist integ1 $leaves {}]
+    close $chan
+    return [list $path $leaves]
+}
+
+# Plates of Cs1: the top plate is switched onto the virtual ground by p2e,
+# the bottom plate onto the input by p1, and Cs1 lies between them
+proc model::plates {leaves} {
+    set plates [dict create]
+    foreach side {p n} {
+        set top [switched $leaves p2e vg$side]
+        set bottom [switched $leaves p1 in$side]
+        if {[between $leaves $top $bottom] <= 0} {
+            error "no capacitor between $top and $bottom, the plates of Cs1 on side $side"
+        }
+        dict set plates top$side $top
+        dict set plates bottom$side $bottom
+    }
+    return $plates
+}
+
+# Probe include: the plate nodes of the instance xdut as control variables
+proc model::write_probes {path plates} {
+    set lines [list .control]
+    dict for {name net} $plates {
+        lappend lines "set $name = xdut.$net"
+    }
+    lappend lines .endc
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+}
+
+# ------------------------------------------------------------ loop tables ---
+# Rows of a loop table, each with the x and level of the schedule
+proc model::loop_table {path width expected} {
+    set lines [rows $path $width]
+    if {[llength $lines] != [llength $expected]} {
+        error "$path: [llength $lines] lines, expected [llength $expected]"
+    }
+    set number 0
+    foreach line $lines row $expected {
+        incr number
+        lassign $row x level
+        if {abs([lindex $line 0] - $x) > 1e-4} {
+            error "$path:$number: x is [lindex $line 0], expected $x"
+        }
+        if {[lindex $line 1] != $level} {
+            error "$path:$number: DAC level [lindex $line 1], expected $level"
+        }
+    }
+    return $lines
+}
+
+# Sampled error against x after each DAC level, fitted as a cubic
+# Returns SAMPLE_HIGH0..3 and SAMPLE_LOW0..3, the largest error after each
+# level as {x error}, and the rms residual of the fits.
+proc model::sampling {path expected} {
+    set lines [loop_table $path 4 $expected]
+    set result [dict create]
+    set residuals {}
+    foreach {level name} {1 HIGH -1 LOW} {
+        set xs {}
+        set errors {}
+        foreach line $lines {
+            lassign $line x last sampled error
+            if {$last == $level} {
+                lappend xs $x
+                lappend errors $error
+            }
+        }
+        set coefficients [fit $xs $errors {0 1 2 3}]
+        set worst {0.0 0.0}
+        foreach x $xs error $errors {
+            if {abs($error) >= abs([lindex $worst 1])} {
+                set worst [list $x $error]
+            }
+            set polynomial 0.0
+            foreach coefficient [lreverse $coefficients] {
+                set polynomial [expr {$polynomial * $x + $coefficient}]
+            }
+            lappend residuals [expr {$error - $polynomial}]
+        }
+        foreach coefficient $coefficients power {0 1 2 3} {
+            dict set result SAMPLE_$name$power $coefficient
+        }
+        dict set result worst_[string tolower $name] $worst
+    }
+    dict set result rms [rms $residuals]
+    return $result
+}
+
+proc model::rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# Leak of v1 in one clock through the finite gain of OTA1, as in the model
+proc model::leak {v1 b1 gain fall swing} {
+    set floor [expr {max($gain / 1000.0, 1.0)}]
+    set value [expr {max($gain * (1 - $fall * ($v1 / $swing) ** 2), $floor)}]
+    return [expr {$v1 * $b1 / $value}]
+}
+
 # ----------------------------------------------------------- settling ---
-# Transfer of the five steps of model_step.txt against the ideal step
-# d = b1 (x - vfs), fitted as d + c0 + c1 d + c3 d^3. settle is 1 + c1 and
-# slew is -c3. c0, the same charge on every clock, is an input offset of
-# -c0/b1 and is returned apart.
-proc model::settling {dir b1 vfs} {
-    set path [file join $dir model_step.txt]
-    set lines [rows $path 3]
-    if {[llength $lines] != 5} {
-        error "$path: [llength $lines] steps, expected 5"
+# Change of v1 in a clock against the step d = b1 (sampled - y vfs) of the
+# charge that Cs1 holds, fitted as STEP_OFFSET + SETTLE d + BEND d^2 -
+# SLEW d^3. d holds the sampled error, and each change gets back the leak
+# that the model applies apart through GAIN1, FALL1 and SWING1 of gain, so
+# that neither is counted twice.
+# Two linear terms are fitted beside the polynomial and left out of the
+# model, because either would otherwise read as a cubic term of d. v1 read
+# at the fall of p1e carries a small share of that clock's x, coupled
+# through the summer's top plates and not yet removed by OTA1, so each
+# change carries feedthrough times the change of x to the next clock (the
+# schedule holds its last x). v1 also moves by a term in y apart from d, a
+# level error of the single-bit DAC, which is linear; y = -sign(d) for
+# every input within +-vfs, so a polynomial cannot hold it.
+proc model::settling {path expected b1 vfs gain} {
+    set lines [loop_table $path 5 $expected]
+    set steps {}
+    set changes {}
+    set starts {}
+    set rows {}
+    foreach line $lines next [lrange $lines 1 end] {
+        lassign $line x level sampled before after
+        set step [expr {$b1 * ($sampled - $level * $vfs)}]
+        set following [expr {$next eq "" ? $x : [lindex $next 0]}]
+        lappend steps $step
+        lappend changes [expr {$after - $before + [leak $before $b1 {*}$gain]}]
+        lappend starts $before
+        lappend rows [list 1.0 $step [expr {$step ** 2}] [expr {$step ** 3}] [expr {$following - $x}] $level]
     }
-    set ideals {}
-    set errors {}
-    foreach line $lines {
-        lassign $line input before after
-        set ideal [expr {$b1 * ($input - $vfs)}]
-        lappend ideals $ideal
-        lappend errors [expr {$after - $before - $ideal}]
+    set sizes [lsort -unique [lmap step $steps {expr {round($step * 1e3)}}]]
+    if {[llength $sizes] < 7} {
+        error "$path: [llength $sizes] step sizes, expected at least 7"
     }
-    lassign [fit $ideals $errors {0 1 3}] c0 c1 c3
-    return [dict create settle [expr {1 + $c1}] slew [expr {-$c3}] offset [expr {-$c0 / $b1}]]
+
+    # The largest steps must start from both ends of the swing.
+    set full [expr {max(-[lindex $sizes 0], [lindex $sizes end]) * 1e-3}]
+    set starts [lsort -real $starts]
+    if {[lindex $starts 0] > -0.9 * $full || [lindex $starts end] < 0.9 * $full} {
+        error "$path: v1 starts from [format %.3f [lindex $starts 0]] to\
+               [format %.3f [lindex $starts end]] V, not from both ends of +-[format %.3f $full] V"
+    }
+
+    lassign [least_squares $rows $changes] offset settle bend cubic feedthrough dac
+    set result [dict create STEP_OFFSET $offset SETTLE $settle BEND $bend SLEW [expr {-$cubic}]]
+    set residuals {}
+    foreach row $rows change $changes {
+        lassign $row - step - - move level
+        lappend residuals [expr {$change - [transfer $result $step] - $feedthrough * $move - $dac * $level}]
+    }
+    dict set result feedthrough $feedthrough
+    dict set result dac $dac
+    dict set result rms [rms $residuals]
+    return $result
+}
+
+# Change of v1 in p2 for the ideal step d, as in the model
+proc model::transfer {parameters d} {
+    dict with parameters {}
+    return [expr {$STEP_OFFSET + $d * ($SETTLE + $d * ($BEND - $SLEW * $d))}]
+}
+
+# CPU seconds of a loop deck from its log
+proc model::cpu {log} {
+    set text [command::check_log $log]
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)$} $text -> seconds]} {
+        error "$log: no analysis time"
+    }
+    return [wave::finite $seconds $log]
+}
+
+# ------------------------------------------------------------ loop decks ---
+# One loop deck on the flat netlist with its schedule; returns its table
+proc model::run_loop_deck {settings netlist name clocks warm} {
+    set dir [dict get $settings dir]
+    write_schedule [file join $dir ${name}_schedule.inc] $clocks $warm
+    file delete [file join $dir $name.txt] [file join $dir ${name}_start.txt]
+    command::deck [file join $command::root benches $name.sp] [file join $dir $name.sp] $settings $netlist
+    command::ngspice $dir $name.sp $name.log
+    return [file join $dir $name.txt]
+}
+
+# Sampling and step decks, their fits and their CPU times
+# gain is {GAIN1 FALL1 SWING1} of the run.
+proc model::loop_decks {settings b1 vfs gain} {
+    variable warm
+    variable levels
+    variable limit
+    variable steps
+    set dir [dict get $settings dir]
+    lassign [flat_netlist $settings] netlist leaves
+    write_probes [file join $dir integ1_probe.inc] [plates $leaves]
+
+    set clocks [concat [warmup $warm $vfs] [sampling_schedule $b1 $vfs $levels $limit]]
+    set table [run_loop_deck $settings $netlist model_sampling $clocks $warm]
+    set sampling [sampling $table [expected $clocks $warm sampling]]
+
+    # Both decks share the warm-up, so the sampling deck's v1 after it sets
+    # the clock that opens the step schedule at v1 = 0.
+    set path [file join $dir model_sampling_start.txt]
+    set start [wave::finite [dict get [wave::timing $path v1] v1] $path]
+    set opening [opening $start $b1 $vfs $sampling]
+    set clocks [concat [warmup $warm $vfs] [list $opening] [step_schedule $vfs $steps]]
+    set table [run_loop_deck $settings $netlist model_step $clocks $warm]
+    set settling [settling $table [expected $clocks $warm step] $b1 $vfs $gain]
+
+    set cpu [lmap name {model_sampling model_step} {cpu [file join $dir $name.log]}]
+    return [list $sampling $settling $cpu $start]
 }
 
 # ---------------------------------------------------------- power ---
@@ -358,11 +710,9 @@ proc model::parameters {settings} {
     lassign [dc_parameters $settings] parameters blocks
     set vfs [dict get $parameters VFS]
 
-    command::deck [file join $command::root benches integ1_step.sp] [file join $dir integ1_step.sp] \
-        $settings [dict get $settings netlist]
-    command::variant $dir integ1_step.sp model_step.sp {} [file join $command::root benches model_step.ctl]
-    command::ngspice $dir model_step.sp model_step.log
-    set settling [settling $dir [dict get $parameters B1] $vfs]
+    set b1 [dict get $parameters B1]
+    set gain [list [dict get $parameters GAIN1] [dict get $blocks fall1] $swing1]
+    lassign [loop_decks $settings $b1 $vfs $gain] sampling settling cpu start
 
     lassign [noise::run $settings] noise failures
     if {[llength $failures]} {
@@ -388,16 +738,36 @@ proc model::parameters {settings} {
     set parameters [dict merge $parameters [dict create \
         FALL1 [dict get $blocks fall1] SWING1 $swing1 \
         FALL2 [dict get $blocks fall2] SWING2 $swing2 \
-        SETTLE [dict get $settling settle] SLEW [dict get $settling slew] \
         KTC_RMS $ktc OTA_RMS $ota]]
+    set parameters [dict merge $parameters \
+        [dict filter $sampling key SAMPLE_*] [dict filter $settling key STEP_OFFSET SETTLE BEND SLEW]]
+
+    # sampled error and settling, with the full step b1 (vfs + vfs/2)
+    set full [expr {1.5 * $b1 * $vfs}]
+    set settled [lmap step [list -$full $full] {
+        format "%.3f (d = %+.3f V)" [expr {100 * [transfer $settling $step] / $step}] $step
+    }]
     set context [dict create \
-        parameters     "from this run's model_gain, integ1_step, quantizer, noise and model_power decks" \
-        cs1_pf         [format %.4f [expr {$cs1 * 1e12}]] \
-        step_offset_mv [format %.4f [expr {[dict get $settling offset] * 1e3}]] \
+        parameters     "from this run's model_gain, model_sampling, model_step, quantizer, noise and model_power decks" \
+        cs1_pf         [format %.4f [expr {$cs1 * 1e12}]]]
+    foreach level {high low} {
+        lassign [dict get $sampling worst_$level] x error
+        dict set context sampled_error_${level}_mv [format "%+.4f (x = %+.3f V)" [expr {$error * 1e3}] $x]
+    }
+    dict set context sampling_fit_rms_uv [format %.2f [expr {[dict get $sampling rms] * 1e6}]]
+    dict set context warmup_v1_mv [format %+.2f [expr {$start * 1e3}]]
+    dict set context full_step_settled_pct [join $settled {, }]
+    dict set context step_fit_rms_uv [format %.2f [expr {[dict get $settling rms] * 1e6}]]
+    dict set context v1_x_feedthrough_ppm [format %.1f [expr {[dict get $settling feedthrough] * 1e6}]]
+    dict set context dac_level_term_uv [format %.2f [expr {[dict get $settling dac] * 1e6}]]
+    foreach name {sampling step} seconds $cpu {
+        dict set context ${name}_deck_cpu_s [format %.1f $seconds]
+    }
+    set context [dict merge $context [dict create \
         ota_density_nv [format %.3f $density] \
         ota_folded_nv  [format %.3f [expr {sqrt($folded) * 1e9}]] \
         power_mw       [format %.4f $power] \
-        fs             $fs]
+        fs             $fs]]
     return [list $parameters $context]
 }
 

@@ -120,57 +120,269 @@ test model-gain-short "a sweep that misses the swing fails" -body {
     model::gains $dir
 } -returnCodes error -result {no gain at 0.9 V in the sweep}
 
-# ---------------------------------------------------------------- settling ---
-# Steps of b1 (x - vfs) at b1 = 0.5, vfs = 1.2, transferred as
-# d (settle - slew d^2) plus a fixed 1 mV
-proc step_lines {settle slew} {
+# --------------------------------------------------------------- schedules ---
+# Ideal v1 after each clock of a schedule at b1 = 0.5, vfs = 1.2
+proc track {clocks start} {
+    set v1 $start
+    set result {}
+    foreach clock $clocks {
+        lassign $clock x y
+        set v1 [expr {$v1 + 0.5 * ($x - $y * 1.2)}]
+        lappend result $v1
+    }
+    return $result
+}
+
+proc polynomial {coefficients x} {
+    lassign $coefficients a0 a1 a2 a3
+    expr {$a0 + $a1 * $x + $a2 * $x * $x + $a3 * $x * $x * $x}
+}
+
+proc peak {values} {
+    tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]
+}
+
+test model-schedule-sampling "every level once after each DAC level, v1 within the swing" -body {
+    set clocks [model::sampling_schedule 0.5 1.2 13 0.9]
+    set samples {}
+    set last 1
+    foreach clock $clocks {
+        lassign $clock x y
+        lappend samples [format "%.2f %d" $x $last]
+        set last $y
+    }
+    set wanted {}
+    for {set index 0} {$index < 13} {incr index} {
+        set x [format %.2f [expr {0.2 * $index - 1.2}]]
+        lappend wanted "$x 1" "$x -1"
+    }
+    list [llength $clocks] [expr {[lsort $samples] eq [lsort $wanted]}] \
+        [expr {[peak [track $clocks 0.0]] <= 0.9 + 1e-12}]
+} -result {26 1 1}
+
+test model-schedule-swing "a swing too small for the levels fails" -body {
+    model::sampling_schedule 0.5 1.2 13 0.2
+} -returnCodes error -result {no sampling schedule keeps v1 within 0.2 V}
+
+test model-schedule-steps "steps of both signs from both ends of the swing" -body {
+    set clocks [model::step_schedule 1.2 {-0.5 -0.25 0 0.25 0.5 0.75}]
+    set v1 [track $clocks 0.0]
+    set sizes [lsort -unique [lmap clock $clocks {
+        lassign $clock x y
+        format %.3f [expr {0.5 * ($x - $y * 1.2)}]
+    }]]
+    set starts [concat 0.0 [lrange $v1 0 end-1]]
+    set full {}
+    foreach clock $clocks start $starts {
+        if {abs(0.5 * ([lindex $clock 0] - [lindex $clock 1] * 1.2)) > 0.899} {
+            lappend full [format "%+.1f %+.1f" $start [expr {0.5 * ([lindex $clock 0] - [lindex $clock 1] * 1.2)}]]
+        }
+    }
+    list [llength $clocks] [llength $sizes] [lsort -unique $full] [format %.3f [peak $v1]] \
+        [format %.3f [lindex $v1 end]]
+} -result {24 12 {{+0.0 +0.9} {+0.0 -0.9} {+0.9 -0.9} {-0.9 +0.9}} 0.900 0.000}
+
+test model-schedule-warmup "the warm-up takes back the ramp's step and ends after y = +1" -body {
+    set clocks [model::warmup 12 1.2]
+    list [llength $clocks] [lindex $clocks end 1] [format %.6f [peak [track $clocks -0.6]]]
+} -result {12 1 0.000000}
+
+test model-schedule-short "a warm-up of one clock fails" -body {
+    model::warmup 1 1.2
+} -returnCodes error -result {warm-up of 1 clocks: needs 2 or more}
+
+# v1 after the opening clock, with its sampled error after y = +1
+proc opened {start clock sampling} {
+    lassign $clock x y
+    set error [polynomial [lmap power {0 1 2 3} {dict get $sampling SAMPLE_HIGH$power}] $x]
+    expr {$start + 0.5 * ($x + $error - $y * 1.2)}
+}
+
+test model-schedule-opening "the opening clock takes v1 of either sign to 0" -body {
+    set sampling [dict create SAMPLE_HIGH0 0.03 SAMPLE_HIGH1 -0.04 SAMPLE_HIGH2 0.002 SAMPLE_HIGH3 -0.003]
+    set results {}
+    foreach start {-0.137 0.05} {
+        set clock [model::opening $start 0.5 1.2 $sampling]
+        lappend results [lindex $clock 1] [expr {abs([opened $start $clock $sampling]) < 1e-9}]
+    }
+    set results
+} -result {-1 1 1 1}
+
+test model-schedule-opening-range "v1 that no input can take back fails" -body {
+    model::opening 1.3 0.5 1.2 [dict create SAMPLE_HIGH0 0 SAMPLE_HIGH1 0 SAMPLE_HIGH2 0 SAMPLE_HIGH3 0]
+} -returnCodes error -result {v1 of 1.300 V after the warm-up needs x = -1.400 V, outside +-1.2 V}
+
+test model-schedule-write "schedule include of three clocks" -body {
+    set path [file join $scratch schedule.inc]
+    model::write_schedule $path {{0.0 -1} {1.2 1} {-0.6 -1}} 2
+    set lines [split [string trim [tcltest::viewFile $path]] \n]
+    list [lrange $lines 0 1] [lindex $lines 2] [lindex $lines 4] [lindex $lines 8] [llength $lines]
+} -result {{{.param clocks = 3} {.param warm   = 2}} {vinp inps vcms pwl(0 0} {+ {t1 + 2 * tclk - tclk / 4} 0.6 {t1 + 2 * tclk - tclk / 4 + 1n} -0.3)} {vctlp ctlps vcms pwl(0 {-control / 2}} 14}
+
+test model-schedule-expected "rows of each deck after the warm-up" -body {
+    set clocks {{0.0 -1} {1.2 1} {-0.6 -1} {0.3 1}}
+    list [model::expected $clocks 2 sampling] [model::expected $clocks 2 step]
+} -result {{{-0.6 1} {0.3 -1}} {{-0.6 -1} {0.3 1}}}
+
+# ------------------------------------------------------------------ plates ---
+set plates_case [file join $here cases model_plates.spice]
+
+test model-plates-known "plates of Cs1 by connectivity" -body {
+    set leaves [cutgates::flatten [cutgates::read $plates_case] integ1]
+    model::plates $leaves
+} -result {topp stp bottomp sbp topn stn bottomn sbn}
+
+test model-plates-missing "a side without Cs1 between its plates fails" -body {
+    set text [string map {"xcsn   stn sbn" "xcsn   stn vcm"} [tcltest::viewFile $plates_case]]
+    set leaves [cutgates::flatten [cutgates::read [write_file [file join $scratch plates.spice] $text\n]] integ1]
+    model::plates $leaves
+} -returnCodes error -result {no capacitor between stn and sbn, the plates of Cs1 on side n}
+
+test model-plates-probes "probe include names the nets inside xdut" -body {
+    set path [file join $scratch probe.inc]
+    model::write_probes $path {topp stp bottomp sbp}
+    string trim [tcltest::viewFile $path]
+} -result ".control\nset topp = xdut.stp\nset bottomp = xdut.sbp\n.endc"
+
+# ---------------------------------------------------------------- sampling ---
+# Errors e = a0 + a1 x + a2 x^2 + a3 x^3 with one polynomial after each
+# DAC level, on the clocks of the sampling schedule
+set sampling_clocks [concat [model::warmup 4 1.2] [model::sampling_schedule 0.5 1.2 13 0.9]]
+set sampling_rows [model::expected $sampling_clocks 4 sampling]
+
+proc sampling_lines {rows high low} {
     set lines {}
-    foreach input {-0.6 -0.3 0 0.3 0.6} {
-        set ideal [expr {0.5 * ($input - 1.2)}]
-        set before [expr {0.01 * $input}]
-        set after [expr {$before + $ideal * ($settle - $slew * $ideal * $ideal) + 1e-3}]
-        lappend lines "$input $before $after"
+    foreach row $rows {
+        lassign $row x last
+        set error [polynomial [expr {$last > 0 ? $high : $low}] $x]
+        lappend lines "$x $last [expr {$x + $error}] $error"
     }
     return [join $lines \n]\n
 }
 
-test model-settling-known "settle, slew and offset of known steps" -body {
-    set dir [file join $scratch step]
-    file mkdir $dir
-    write_file [file join $dir model_step.txt] [step_lines 0.99 0.05]
-    set result [model::settling $dir 0.5 1.2]
-    list [near [dict get $result settle] 0.99 1e-9] [near [dict get $result slew] 0.05 1e-9] \
-        [near [dict get $result offset] -2e-3 1e-9]
-} -result {1 1 1}
+set sampling_high {2e-4 -1.5e-3 0 4e-4}
+set sampling_low  {-6e-4 -2.5e-3 3e-4 -8e-4}
 
-test model-settling-linear "an error linear in x is no slew" -body {
-    set dir [file join $scratch step_linear]
-    file mkdir $dir
-    set lines {}
-    foreach input {-0.6 -0.3 0 0.3 0.6} {
-        set ideal [expr {0.5 * ($input - 1.2)}]
-        lappend lines "$input 0 [expr {$ideal - 2.7e-4 + 1.8e-3 * $ideal}]"
+test model-sampling-known "linear and cubic parts after each DAC level" -body {
+    set path [write_file [file join $scratch sampling.txt] \
+        [sampling_lines $sampling_rows $sampling_high $sampling_low]]
+    set result [model::sampling $path $sampling_rows]
+    set checks {}
+    foreach power {0 1 2 3} {
+        lappend checks [near [dict get $result SAMPLE_HIGH$power] [lindex $sampling_high $power] 1e-9] \
+            [near [dict get $result SAMPLE_LOW$power] [lindex $sampling_low $power] 1e-9]
     }
-    write_file [file join $dir model_step.txt] [join $lines \n]\n
-    set result [model::settling $dir 0.5 1.2]
-    list [near [dict get $result settle] 1.0018 1e-9] [near [dict get $result slew] 0 1e-9]
-} -result {1 1}
+    lassign [dict get $result worst_low] x error
+    list $checks [format "%.1f %.6f" $x $error] [expr {[dict get $result rms] < 1e-12}]
+} -result {{1 1 1 1 1 1 1 1} {1.2 -0.004550} 1}
 
-test model-settling-count "four steps fail" -body {
-    set dir [file join $scratch step_four]
-    file mkdir $dir
-    write_file [file join $dir model_step.txt] [join [lrange [split [step_lines 1 0] \n] 0 3] \n]\n
-    model::settling $dir 0.5 1.2
-} -returnCodes error -match glob -result {*4 steps, expected 5}
+test model-sampling-missing "a missing table fails" -body {
+    model::sampling [file join $scratch none.txt] $sampling_rows
+} -returnCodes error -match glob -result {*none.txt: missing}
 
-test model-settling-garbled "a garbled step fails" -body {
-    set dir [file join $scratch step_garbled]
-    file mkdir $dir
-    set lines [split [string trim [step_lines 1 0]] \n]
-    lset lines 2 "0 0.01"
-    write_file [file join $dir model_step.txt] [join $lines \n]\n
-    model::settling $dir 0.5 1.2
-} -returnCodes error -match glob -result {*garbled line*}
+test model-sampling-short "a table one line short fails" -body {
+    set lines [lrange [split [string trim [sampling_lines $sampling_rows $sampling_high $sampling_low]] \n] 0 end-1]
+    set path [write_file [file join $scratch sampling_short.txt] [join $lines \n]\n]
+    model::sampling $path $sampling_rows
+} -returnCodes error -match glob -result {*25 lines, expected 26}
+
+test model-sampling-garbled "a nan and a short line fail" -body {
+    set results {}
+    foreach {index text} {3 "0.6 -1 nan -1e-3" 5 "0.6 -1 0.599"} {
+        set lines [split [string trim [sampling_lines $sampling_rows $sampling_high $sampling_low]] \n]
+        lset lines $index $text
+        set path [write_file [file join $scratch sampling_garbled.txt] [join $lines \n]\n]
+        catch {model::sampling $path $sampling_rows} message
+        lappend results [string range $message [string first ": " $message] end]
+    }
+    set results
+} -result {{: not a number: nan} {: garbled line "0.6 -1 0.599"}}
+
+test model-sampling-level "a DAC level the schedule did not ask for fails" -body {
+    set lines [split [string trim [sampling_lines $sampling_rows $sampling_high $sampling_low]] \n]
+    lset lines 0 [lreplace [lindex $lines 0] 1 1 [expr {-[lindex $lines 0 1]}]]
+    set path [write_file [file join $scratch sampling_level.txt] [join $lines \n]\n]
+    model::sampling $path $sampling_rows
+} -returnCodes error -match glob -result {*:1: DAC level -1, expected 1}
+
+# ---------------------------------------------------------------- settling ---
+# Clocks of the step schedule from v1 = 0 at b1 = 0.5, vfs = 1.2, with a
+# sampled error of 0.1 % of x and the leak of an OTA gain falling by 10 %
+# at 0.9 V, transferred as offset + settle d + bend d^2 - slew d^3 plus
+# dac times y. v1 is read with feedthrough times that clock's x added, and
+# x holds after the last clock.
+set step_clocks [concat [model::warmup 2 1.2] [model::step_schedule 1.2 {-0.5 -0.25 0 0.25 0.5 0.75}]]
+set step_rows [model::expected $step_clocks 2 step]
+
+proc step_lines {rows parameters {start 0.0} {gain 2000} {feedthrough 0.0} {dac 0.0}} {
+    lassign $parameters offset settle bend slew
+    set v1 $start
+    set lines {}
+    foreach row $rows next [lrange $rows 1 end] {
+        lassign $row x y
+        set following [expr {$next eq "" ? $x : [lindex $next 0]}]
+        set sampled [expr {1.001 * $x}]
+        set d [expr {0.5 * ($sampled - $y * 1.2)}]
+        set leak [expr {0.5 / ($gain * (1 - 0.1 * ($v1 / 0.9) ** 2))}]
+        set after [expr {$v1 * (1 - $leak) + $offset + $settle * $d + $bend * $d * $d - $slew * $d * $d * $d
+                         + $dac * $y}]
+        lappend lines "$x $y $sampled [expr {$v1 + $feedthrough * $x}] [expr {$after + $feedthrough * $following}]"
+        set v1 $after
+    }
+    return [join $lines \n]\n
+}
+
+set step_known {1e-4 0.995 2e-3 4e-3}
+
+test model-settling-known "offset, gain, bend and slew of known steps" -body {
+    set path [write_file [file join $scratch step.txt] [step_lines $step_rows $step_known]]
+    set result [model::settling $path $step_rows 0.5 1.2 {2000 0.1 0.9}]
+    set checks {}
+    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough dac} value [concat $step_known 0 0] {
+        lappend checks [near [dict get $result $name] $value 1e-9]
+    }
+    list $checks [expr {[dict get $result rms] < 1e-12}]
+} -result {{1 1 1 1 1 1} 1}
+
+test model-settling-linear "x read with v1 and a DAC level term are no slew" -body {
+    set path [write_file [file join $scratch step_linear.txt] \
+        [step_lines $step_rows $step_known 0.0 1e12 -2e-4 9e-5]]
+    set result [model::settling $path $step_rows 0.5 1.2 {1e12 0 0.9}]
+    set checks {}
+    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough dac} value [concat $step_known -2e-4 9e-5] {
+        lappend checks [near [dict get $result $name] $value 1e-9]
+    }
+    set checks
+} -result {1 1 1 1 1 1}
+
+test model-settling-ends "steps that miss an end of the swing fail" -body {
+    set path [write_file [file join $scratch step_ends.txt] [step_lines $step_rows $step_known -0.6]]
+    model::settling $path $step_rows 0.5 1.2 {2000 0.1 0.9}
+} -returnCodes error -match glob -result {*: v1 starts from -1.487 to 0.295 V, not from both ends of +-0.900 V}
+
+test model-settling-sizes "fewer than seven step sizes fail" -body {
+    set clocks [concat [model::warmup 2 1.2] [model::step_schedule 1.2 {-0.5 0.5}]]
+    set rows [model::expected $clocks 2 step]
+    set path [write_file [file join $scratch step_sizes.txt] [step_lines $rows $step_known]]
+    model::settling $path $rows 0.5 1.2 {2000 0.1 0.9}
+} -returnCodes error -match glob -result {*4 step sizes, expected at least 7}
+
+test model-settling-short "a step table one line short fails" -body {
+    set lines [lrange [split [string trim [step_lines $step_rows $step_known]] \n] 0 end-1]
+    set path [write_file [file join $scratch step_short.txt] [join $lines \n]\n]
+    model::settling $path $step_rows 0.5 1.2 {2000 0.1 0.9}
+} -returnCodes error -match glob -result {*23 lines, expected 24}
+
+test model-settling-garbled "a garbled step line fails" -body {
+    set lines [split [string trim [step_lines $step_rows $step_known]] \n]
+    lset lines 7 "0.3 -1 0.3003 inf 0.5"
+    set path [write_file [file join $scratch step_garbled.txt] [join $lines \n]\n]
+    model::settling $path $step_rows 0.5 1.2 {2000 0.1 0.9}
+} -returnCodes error -match glob -result {*not a number: inf}
+
+test model-settling-missing "a missing step table fails" -body {
+    model::settling [file join $scratch none.txt] $step_rows 0.5 1.2 {2000 0.1 0.9}
+} -returnCodes error -match glob -result {*none.txt: missing}
 
 # ------------------------------------------------------------------- agree ---
 test agree-difference-orders "model too low and too high" -body {

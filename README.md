@@ -164,11 +164,20 @@ come from block simulations at the corner of each run, and the model bench
 |---|---|
 | b1, b2, summer weights | capacitor ratios read from the netlist in force, integ1 extracted |
 | each OTA's DC gain and its fall over the output swing | `benches/model_gain.sp`, AC gain at thirteen output levels |
-| settling and slew of integ1 | five DAC steps on the circuit of `benches/integ1_step.sp`, fitted as a gain and a cubic term |
+| sampled error of Cs1 after each DAC level | `benches/model_sampling.sp`, 13 inputs from -vfs to +vfs after each level, a cubic in x for each level |
+| settling and slew of integ1 | `benches/model_step.sp`, a clock that takes v1 to 0, then 24 steps of both signs from 0 and from both ends of the swing, a cubic in the step of the charge that Cs1 sampled |
 | OTA noise | the noise bench's in-band average, with its white density folded from the p2 noise bandwidth |
 | kT/C | 4kT/Cs1 at the corner's temperature, Cs1 scaled by a unit capacitor simulated at the corner |
 | comparator offset and hysteresis | `benches/quantizer.sp`, a staircase at the summer's input through the real summer, comparator and clock generator |
 | supply power, for the figure of merit | `benches/model_power.sp`, 24 clocks of the whole modulator |
+
+Both integ1 decks run `benches/integ1_loop.inc`, in which integ1 is
+clocked by the real clock generator and loaded by integ2 and a summer as in
+the loop, and its DAC switches are driven by the real comparator. The
+comparator decides on a bench control through a second summer, so the
+bench chooses each clock's DAC level and the comparator keeps its timing.
+The bench finds the plates of Cs1 by connectivity in the netlist in force
+and reads every figure at the fall of p1e.
 
 The model then runs 65,536 clocks with a -6 dBFS coherent sine at 7 cycles
 (1.09 kHz in the audio mode, 273 Hz in the listening mode), and
