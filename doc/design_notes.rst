@@ -684,3 +684,49 @@ finished. No setting is therefore free of stops; each moves the trajectory
 away from or onto a Newton failure of the kind in note 1.27. The harness is
 left as it is, and the two runs are listed in signoff/pending as
 crossing_model_stops.
+
+1.51 Steps that missed an end of the swing
+------------------------------------------
+
+The step deck of the model bench runs integ1 from the supply ramp, and its
+schedule first assumed v1 = 0 at clock 1. The supply ramp runs in p2, where
+the comparator's default bit puts the DAC at +1 before clock 1, so v1 took
+a step of about -0.6 V first. At tt the steps then started from -0.58 V,
+and v1 ran to -1.48 V. A first warm-up clock with x = 0 and y = -1 took
+that step back at tt (v1 within 12 mV of 0 after the warm-up), but at ss,
+3.0 V, 85 C v1 was -133 to -137 mV after it, because the ramp's step
+differs between corners, and the steps started from -1.006 and +0.764 V.
+The step reader then stopped the model bench, as it must when the largest
+steps do not start from both ends of the swing. An integrator keeps such
+an offset, so no fixed schedule removes it. The sampling deck, which runs
+first with the same warm-up, now writes v1 after the warm-up, and the step
+schedule opens with a clock whose x takes v1 to 0, found with the sampled
+error fitted by the sampling deck. The same corner then gave v1 = -2 mV
+after the opening clock and steps from +0.866 and -0.903 V.
+
+1.52 Feedthrough and a DAC level term read as slew
+--------------------------------------------------
+
+The first fit of the step deck at tt took the change of v1 against the
+step d alone, and gave SLEW = -4.0e-4 per V^2 with a residual of 137 uV
+rms, where the bench phases of the earlier deck had given -9e-6. With those
+parameters the model read 90.6 dB at tt (95.2 dB with the earlier ones).
+The residual followed the change of x from the clock of each step to the
+next, at -1.8e-4 of it. The next clock's x changes while the input
+switches are open, so it cannot alter the charge transferred in p2: v1
+read at the fall of p1e carries a share of that clock's x, coupled through
+the summer's top plates. The residual also held a term in y of +89 uV,
+which a polynomial of d cannot hold because y = -sign(d). Both are linear
+for the loop, and both are now fitted beside the polynomial and left out
+of the model. The residual fell to 33 uV rms and SLEW became +3.1e-4 per
+V^2, within about 6e-5 from the fit's own scatter, and the model read
+92.0 dB at tt.
+
+1.53 Comparisons in ngspice's control language
+----------------------------------------------
+
+In the first loop decks a comparison written with > in a let or an if line
+was taken by ngspice as an output redirection: it wrote a file named
+"half)" and reported "ambiguous output redirect", and the DAC levels were
+never set. The decks now compare with gt and eq. The log check of the
+command benches caught the run, because ngspice itself went on to the end.
