@@ -24,6 +24,7 @@ module shavix_model #(
     parameter real SAMPLE_LOW2  = 0.0,
     parameter real SAMPLE_LOW3  = 0.0,
     parameter real STEP_OFFSET  = 0.0,
+    parameter real STEP_LEVEL   = 0.0,
     parameter real SETTLE       = 1.0,
     parameter real BEND         = 0.0,
     parameter real SLEW         = 0.0,
@@ -93,9 +94,9 @@ module shavix_model #(
         return SAMPLE_LOW0 + v * (SAMPLE_LOW1 + v * (SAMPLE_LOW2 + v * SAMPLE_LOW3));
     endfunction
 
-    // Change of v1 in p2 for the ideal step d
-    function automatic real transfer(input real d);
-        return STEP_OFFSET + d * (SETTLE + d * (BEND - SLEW * d));
+    // Change of v1 in p2 for the ideal step d and the DAC level
+    function automatic real transfer(input real d, input bit decision);
+        return STEP_OFFSET + STEP_LEVEL * level(decision) + d * (SETTLE + d * (BEND - SLEW * d));
     endfunction
 
     longint unsigned counter;
@@ -134,7 +135,7 @@ module shavix_model #(
 
             // Integrators
             u  = x + sampling_error(x, y) + ktc + ota - level(decision) * VFS;
-            v1 <= s1 * (1.0 - B1 / gain(s1, GAIN1, FALL1, SWING1)) + transfer(B1 * u);
+            v1 <= s1 * (1.0 - B1 / gain(s1, GAIN1, FALL1, SWING1)) + transfer(B1 * u, decision);
             v2 <= s2 * (1.0 - B2 / gain(s2, GAIN2, FALL2, SWING2)) + B2 * s1;
             y  <= decision;
         end

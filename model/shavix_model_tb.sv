@@ -33,6 +33,7 @@ module shavix_model_tb #(
     parameter real SAMPLE_LOW2  = 0.0,
     parameter real SAMPLE_LOW3  = 0.0,
     parameter real STEP_OFFSET  = 0.0,
+    parameter real STEP_LEVEL   = 0.0,
     parameter real SETTLE       = 1.0,
     parameter real BEND         = 0.0,
     parameter real SLEW         = 0.0,
@@ -71,7 +72,8 @@ module shavix_model_tb #(
         .SAMPLE_HIGH2(SAMPLE_HIGH2), .SAMPLE_HIGH3(SAMPLE_HIGH3),
         .SAMPLE_LOW0(SAMPLE_LOW0), .SAMPLE_LOW1(SAMPLE_LOW1),
         .SAMPLE_LOW2(SAMPLE_LOW2), .SAMPLE_LOW3(SAMPLE_LOW3),
-        .STEP_OFFSET(STEP_OFFSET), .SETTLE(SETTLE), .BEND(BEND), .SLEW(SLEW),
+        .STEP_OFFSET(STEP_OFFSET), .STEP_LEVEL(STEP_LEVEL), .SETTLE(SETTLE), .BEND(BEND),
+        .SLEW(SLEW),
         .KTC_RMS(KTC_RMS), .OTA_RMS(OTA_RMS), .OFFSET(OFFSET), .HYST(HYST),
         .DITHER_RMS(DITHER_RMS)
     ) model (

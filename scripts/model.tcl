@@ -541,14 +541,14 @@ proc model::leak {v1 b1 gain fall swing} {
 # SLEW d^3. d holds the sampled error, and each change gets back the leak
 # that the model applies apart through GAIN1, FALL1 and SWING1 of gain, so
 # that neither is counted twice.
-# Two linear terms are fitted beside the polynomial and left out of the
-# model, because either would otherwise read as a cubic term of d. v1 read
-# at the fall of p1e carries a small share of that clock's x, coupled
-# through the summer's top plates and not yet removed by OTA1, so each
-# change carries feedthrough times the change of x to the next clock (the
-# schedule holds its last x). v1 also moves by a term in y apart from d, a
-# level error of the single-bit DAC, which is linear; y = -sign(d) for
-# every input within +-vfs, so a polynomial cannot hold it.
+# Two linear terms are fitted beside the polynomial, because either would
+# otherwise read as a cubic term of d. v1 read at the fall of p1e carries a
+# small share of that clock's x, coupled through the summer's top plates
+# and not yet removed by OTA1, so each change carries feedthrough times the
+# change of x to the next clock (the schedule holds its last x); that share
+# is in the reading and is left out of the model. v1 also moves by a term
+# in y apart from d, a level error of the single-bit DAC (STEP_LEVEL); y =
+# -sign(d) for every input within +-vfs, so a polynomial cannot hold it.
 proc model::settling {path expected b1 vfs gain} {
     set lines [loop_table $path 5 $expected]
     set steps {}
@@ -578,22 +578,22 @@ proc model::settling {path expected b1 vfs gain} {
     }
 
     lassign [least_squares $rows $changes] offset settle bend cubic feedthrough dac
-    set result [dict create STEP_OFFSET $offset SETTLE $settle BEND $bend SLEW [expr {-$cubic}]]
+    set result [dict create STEP_OFFSET $offset STEP_LEVEL $dac SETTLE $settle BEND $bend \
+        SLEW [expr {-$cubic}]]
     set residuals {}
     foreach row $rows change $changes {
         lassign $row - step - - move level
-        lappend residuals [expr {$change - [transfer $result $step] - $feedthrough * $move - $dac * $level}]
+        lappend residuals [expr {$change - [transfer $result $step $level] - $feedthrough * $move}]
     }
     dict set result feedthrough $feedthrough
-    dict set result dac $dac
     dict set result rms [rms $residuals]
     return $result
 }
 
 # Change of v1 in p2 for the ideal step d, as in the model
-proc model::transfer {parameters d} {
+proc model::transfer {parameters d level} {
     dict with parameters {}
-    return [expr {$STEP_OFFSET + $d * ($SETTLE + $d * ($BEND - $SLEW * $d))}]
+    return [expr {$STEP_OFFSET + $STEP_LEVEL * $level + $d * ($SETTLE + $d * ($BEND - $SLEW * $d))}]
 }
 
 # CPU seconds of a loop deck from its log
@@ -744,12 +744,13 @@ proc model::parameters {settings} {
         FALL2 [dict get $blocks fall2] SWING2 $swing2 \
         KTC_RMS $ktc OTA_RMS $ota]]
     set parameters [dict merge $parameters \
-        [dict filter $sampling key SAMPLE_*] [dict filter $settling key STEP_OFFSET SETTLE BEND SLEW]]
+        [dict filter $sampling key SAMPLE_*] [dict filter $settling key STEP_* SETTLE BEND SLEW]]
 
     # sampled error and settling, with the full step b1 (vfs + vfs/2)
     set full [expr {1.5 * $b1 * $vfs}]
     set settled [lmap step [list -$full $full] {
-        format "%.3f (d = %+.3f V)" [expr {100 * [transfer $settling $step] / $step}] $step
+        format "%.3f (d = %+.3f V)" \
+            [expr {100 * [transfer $settling $step [expr {$step < 0 ? 1 : -1}]] / $step}] $step
     }]
     set context [dict create \
         parameters     "from this run's model_gain, model_sampling, model_step, quantizer, noise and model_power decks" \
@@ -763,7 +764,6 @@ proc model::parameters {settings} {
     dict set context full_step_settled_pct [join $settled {, }]
     dict set context step_fit_rms_uv [format %.2f [expr {[dict get $settling rms] * 1e6}]]
     dict set context v1_x_feedthrough_ppm [format %.1f [expr {[dict get $settling feedthrough] * 1e6}]]
-    dict set context dac_level_term_uv [format %.2f [expr {[dict get $settling dac] * 1e6}]]
     foreach name {sampling step} seconds $cpu {
         dict set context ${name}_deck_cpu_s [format %.1f $seconds]
     }
@@ -803,7 +803,7 @@ proc model::contributions {dir parameters band} {
     set groups {
         sampling  {SAMPLE_HIGH0 SAMPLE_HIGH1 SAMPLE_HIGH2 SAMPLE_HIGH3
                    SAMPLE_LOW0 SAMPLE_LOW1 SAMPLE_LOW2 SAMPLE_LOW3}
-        settling  {STEP_OFFSET SETTLE BEND SLEW}
+        settling  {STEP_OFFSET STEP_LEVEL SETTLE BEND SLEW}
         gain      {GAIN1 GAIN2 FALL1 FALL2 SWING1 SWING2}
         quantizer {OFFSET HYST}
     }

@@ -338,7 +338,7 @@ test model-settling-known "offset, gain, bend and slew of known steps" -body {
     set path [write_file [file join $scratch step.txt] [step_lines $step_rows $step_known]]
     set result [model::settling $path $step_rows 0.5 1.2 {2000 0.1 0.9}]
     set checks {}
-    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough dac} value [concat $step_known 0 0] {
+    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough STEP_LEVEL} value [concat $step_known 0 0] {
         lappend checks [near [dict get $result $name] $value 1e-9]
     }
     list $checks [expr {[dict get $result rms] < 1e-12}]
@@ -349,7 +349,7 @@ test model-settling-linear "x read with v1 and a DAC level term are no slew" -bo
         [step_lines $step_rows $step_known 0.0 1e12 -2e-4 9e-5]]
     set result [model::settling $path $step_rows 0.5 1.2 {1e12 0 0.9}]
     set checks {}
-    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough dac} value [concat $step_known -2e-4 9e-5] {
+    foreach name {STEP_OFFSET SETTLE BEND SLEW feedthrough STEP_LEVEL} value [concat $step_known -2e-4 9e-5] {
         lappend checks [near [dict get $result $name] $value 1e-9]
     }
     set checks

@@ -29,7 +29,7 @@ test sweep-parameters-known "every name of the case file with its value" -body {
     set parameters [sweep::parameters [run_folder known]]
     list [dict size $parameters] [dict get $parameters VFS] [dict get $parameters GAIN1] \
         [dict get $parameters GAIN2] [dict get $parameters HYST] [dict get $parameters OTA_RMS]
-} -result {28 1.2 20000 5000 0.0003 5.5e-05}
+} -result {29 1.2 20000 5000 0.0003 5.5e-05}
 
 test sweep-parameters-missing "a run folder without the file fails" -body {
     file mkdir [file join $scratch empty]
