@@ -100,7 +100,7 @@ if {[info exists argv0] && [file tail $argv0] eq "agree.tcl"} {
         set settings [command::environment]
         set dir [dict get $settings dir]
         set source "(model and transistors, integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
-        lassign [model::dc_parameters $settings] parameters blocks
+        lassign [model::loop_parameters $settings] parameters
         set model [agree::model_mean $dir $parameters]
         model::run_deck $settings dc
         lassign [dcmean::measure $dir] transistors

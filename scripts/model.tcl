@@ -698,12 +698,29 @@ proc model::dc_parameters {settings} {
     return [list $parameters [dict merge $ratios $gains]]
 }
 
+# Every parameter of the loop at the run's corner and mode but its noise
+# Returns the parameters, the netlist's ratios and gains, and the sampling
+# and step fits with the two decks' CPU seconds and the warm-up's v1.
+proc model::loop_parameters {settings} {
+    variable swing1
+    variable swing2
+    lassign [dc_parameters $settings] parameters blocks
+    set vfs [dict get $parameters VFS]
+    set b1 [dict get $parameters B1]
+    set gain [list [dict get $parameters GAIN1] [dict get $blocks fall1] $swing1]
+    lassign [loop_decks $settings $b1 $vfs $gain] sampling settling cpu start
+    set parameters [dict merge $parameters \
+        [dict create FALL1 [dict get $blocks fall1] SWING1 $swing1 \
+                     FALL2 [dict get $blocks fall2] SWING2 $swing2] \
+        [dict filter $sampling key SAMPLE_*] [dict filter $settling key STEP_* SETTLE BEND SLEW]]
+    set decks [dict create sampling $sampling settling $settling cpu $cpu start $start]
+    return [list $parameters $blocks $decks]
+}
+
 # Every parameter of the model at the run's corner and mode
 proc model::parameters {settings} {
     global env
     variable boltzmann
-    variable swing1
-    variable swing2
     set dir [dict get $settings dir]
     set speed [dict get $settings speed]
     if {![info exists env(SIGNOFF_TEMP)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
@@ -711,12 +728,10 @@ proc model::parameters {settings} {
     }
     set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
     set fs [expr {$speed > 0.5 ? 10.24e6 : 2.56e6}]
-    lassign [dc_parameters $settings] parameters blocks
+    lassign [loop_parameters $settings] parameters blocks decks
+    dict with decks {}
     set vfs [dict get $parameters VFS]
-
     set b1 [dict get $parameters B1]
-    set gain [list [dict get $parameters GAIN1] [dict get $blocks fall1] $swing1]
-    lassign [loop_decks $settings $b1 $vfs $gain] sampling settling cpu start
 
     lassign [noise::run $settings] noise failures
     if {[llength $failures]} {
@@ -739,12 +754,7 @@ proc model::parameters {settings} {
     run_deck $settings model_power
     set power [power $dir]
 
-    set parameters [dict merge $parameters [dict create \
-        FALL1 [dict get $blocks fall1] SWING1 $swing1 \
-        FALL2 [dict get $blocks fall2] SWING2 $swing2 \
-        KTC_RMS $ktc OTA_RMS $ota]]
-    set parameters [dict merge $parameters \
-        [dict filter $sampling key SAMPLE_*] [dict filter $settling key STEP_* SETTLE BEND SLEW]]
+    set parameters [dict merge $parameters [dict create KTC_RMS $ktc OTA_RMS $ota]]
 
     # sampled error and settling, with the full step b1 (vfs + vfs/2)
     set full [expr {1.5 * $b1 * $vfs}]
