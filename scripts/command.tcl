@@ -70,8 +70,9 @@ proc command::spiceinit {dir} {
     close $chan
 }
 
-# Run deck: the template's title, the corner, the cut netlist, then the rest
-proc command::deck {template path settings netlist {parameters {}}} {
+# Run deck: the template's title, the corner, the cut netlist, any bench
+# cards, then the rest
+proc command::deck {template path settings netlist {parameters {}} {cards {}}} {
     if {![file readable $template]} {
         error "$template: missing"
     }
@@ -82,7 +83,7 @@ proc command::deck {template path settings netlist {parameters {}}} {
     dict for {name value} [dict merge [dict get $settings extra] $parameters] {
         lappend deck ".param $name = $value"
     }
-    lappend deck ".include $netlist" {*}[lrange $lines 1 end]
+    lappend deck ".include $netlist" {*}$cards {*}[lrange $lines 1 end]
     set chan [open $path w]
     puts $chan [join $deck \n]
     close $chan
@@ -206,4 +207,28 @@ proc command::cut {settings nets} {
     set output [file join [dict get $settings dir] integ1_cut.spice]
     set cuts [cutgates::run [dict get $settings netlist] $output integ1 $nets]
     return [list $output $cuts]
+}
+
+# Bench current source across the drains of OTA1's input pair
+# Returns the card for integ1 as instance PATH and the drain nets. It
+# drives drain_i_dc and drain_i_ac into the drain of the device on vgp and
+# out of the one on vgn. The drains are found by connectivity and reached
+# by hierarchical name, because the extraction leaves them unnamed.
+proc command::drain_source {settings path} {
+    set leaves [cutgates::flatten [cutgates::read [dict get $settings netlist]] integ1]
+    set drains [cutgates::drains $leaves {vgp vgn}]
+    set nodes "$path.[dict get $drains vgn] $path.[dict get $drains vgp]"
+    return [list "idrain $nodes dc {drain_i_dc} ac {drain_i_ac}" $drains]
+}
+
+# Probe of the differential Cs1 top plates, the far side of the p2e switches
+# Returns the card, whose output node is top_plates, and the two nets.
+proc command::top_probe {settings path} {
+    set leaves [cutgates::flatten [cutgates::read [dict get $settings netlist]] integ1]
+    set tops [dict create]
+    foreach net {vgp vgn} {
+        dict set tops $net [cutgates::across $leaves $net p2e]
+    }
+    set nodes "$path.[dict get $tops vgp] $path.[dict get $tops vgn]"
+    return [list "etop top_plates 0 $nodes 1" $tops]
 }

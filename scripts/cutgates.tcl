@@ -390,6 +390,85 @@ proc cutgates::cut {leaves nets} {
     return [list $result $cuts]
 }
 
+# ------------------------------------------------------------------ drains ---
+
+# Drain net of the MOS devices gated by each net of a differential pair
+# Returns a dictionary from each net to its drain net. The channel terminal
+# that the devices of every net share is the common source, and the other
+# one is the drain. The extraction writes drain and source in either order,
+# so the card's order is never trusted.
+proc cutgates::drains {leaves nets} {
+    set nets [string tolower $nets]
+    if {[llength $nets] < 2} {
+        error "the drains of a pair need its two gate nets"
+    }
+    set channels [dict create]
+    foreach net $nets {
+        dict set channels $net {}
+    }
+    foreach item $leaves {
+        set gate [gate_index $item]
+        if {$gate < 0} continue
+        set nodes [dict get $item nodes]
+        set net [lindex $nodes $gate]
+        if {![dict exists $channels $net]} continue
+        dict set channels $net [lsort -unique [concat [dict get $channels $net] \
+                                                   [lindex $nodes 0] [lindex $nodes 2]]]
+    }
+
+    set shared {}
+    foreach net $nets {
+        if {![llength [dict get $channels $net]]} {
+            error "no MOS gate on net $net"
+        }
+    }
+    foreach terminal [dict get $channels [lindex $nets 0]] {
+        set common 1
+        foreach net [lrange $nets 1 end] {
+            if {$terminal ni [dict get $channels $net]} {
+                set common 0
+            }
+        }
+        if {$common} {
+            lappend shared $terminal
+        }
+    }
+    if {[llength $shared] != 1} {
+        error "the devices gated by [join $nets {, }] share [llength $shared] channel nets, not one source"
+    }
+
+    set result [dict create]
+    foreach net $nets {
+        set others [lsearch -all -inline -not -exact [dict get $channels $net] [lindex $shared 0]]
+        if {[llength $others] != 1} {
+            error "the devices gated by $net have [llength $others] drain nets ([join $others { }])"
+        }
+        dict set result $net [lindex $others 0]
+    }
+    return $result
+}
+
+# Net on the far side of the MOS switches gated by GATE that touch NET
+proc cutgates::across {leaves net gate} {
+    set net [string tolower $net]
+    set gate [string tolower $gate]
+    set found {}
+    foreach item $leaves {
+        set index [gate_index $item]
+        if {$index < 0} continue
+        set nodes [dict get $item nodes]
+        if {[lindex $nodes $index] ne $gate} continue
+        set channel [list [lindex $nodes 0] [lindex $nodes 2]]
+        if {$net ni $channel} continue
+        lappend found {*}[lsearch -all -inline -not -exact $channel $net]
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        error "the switches on $gate from $net reach [llength $found] nets ([join $found { }]), not one"
+    }
+    return [lindex $found 0]
+}
+
 # ------------------------------------------------------------------ writing ---
 
 # Card text, folded onto continuation lines

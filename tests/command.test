@@ -58,6 +58,28 @@ test command-deck "title, corner, parameters and netlist ahead of the rest" -bod
 } -result [list "Title line" ".include $scratch/header.spice" ".param xin = 0.3" \
                ".include $scratch/cut.spice" "* banner" ".param clocks = 288"]
 
+test command-deck-cards "bench cards follow the netlist" -body {
+    set result [settings ".param speed=1"]
+    write_file $scratch/template.sp "Title line\n.param clocks = 288"
+    command::deck $scratch/template.sp $scratch/run.sp $result $scratch/cut.spice {} {"idrain a b dc 1u"}
+    set chan [open $scratch/run.sp r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    lrange $lines 2 end
+} -result [list ".include $scratch/cut.spice" "idrain a b dc 1u" ".param clocks = 288"]
+
+test command-drain-source "current source from the vgn drain into the vgp drain" -body {
+    set result [settings ".param speed=1"]
+    dict set result netlist [file join $here cases drains_extracted.spice]
+    command::drain_source $result xdut.xi1
+} -result {{idrain xdut.xi1.a_30_20# xdut.xi1.a_10_20# dc {drain_i_dc} ac {drain_i_ac}} {vgp a_10_20# vgn a_30_20#}}
+
+test command-top-probe "probe of the top plates, p side first" -body {
+    set result [settings ".param speed=1"]
+    dict set result netlist [file join $here cases drains_extracted.spice]
+    lindex [command::top_probe $result xdut] 0
+} -result {etop top_plates 0 xdut.network.top.p xdut.network.top.n 1}
+
 test command-log "a log with an error line fails" -body {
     write_file $scratch/bad.log "Note: fine\nError: no such vector onoise_spectrum"
     command::check_log $scratch/bad.log

@@ -72,6 +72,40 @@ test cut-again "a cut netlist has no gate left on the cut net" -body {
     cutgates::run [file join $scratch cut_small.spice] [file join $scratch again.spice] integ1 {vgp}
 } -returnCodes error -result {vgp_gate is already in the netlist}
 
+# Drains and switches found by connectivity
+proc leaves {name} {
+    cutgates::flatten [cutgates::read [file join $::cases $name]] integ1
+}
+
+test drains-small "drains of the pair in the hierarchy" -body {
+    cutgates::drains [leaves cut_small.spice] {vgp vgn}
+} -result {vgp outp vgn outn}
+
+test drains-extracted "drains of an extracted pair, either terminal order" -body {
+    cutgates::drains [leaves drains_extracted.spice] {vgp vgn}
+} -result {vgp a_10_20# vgn a_30_20#}
+
+test drains-across "top plates beyond the p2e switches" -body {
+    set leaves [leaves drains_extracted.spice]
+    list [cutgates::across $leaves vgp p2e] [cutgates::across $leaves vgn p2e]
+} -result {network.top.p network.top.n}
+
+test drains-no-tail "a pair with no common source fails" -body {
+    cutgates::drains [leaves drains_no_tail.spice] {vgp vgn}
+} -returnCodes error -result {the devices gated by vgp, vgn share 0 channel nets, not one source}
+
+test drains-one-net "a single net fails" -body {
+    cutgates::drains [leaves cut_small.spice] {vgp}
+} -returnCodes error -result {the drains of a pair need its two gate nets}
+
+test drains-no-gate "a net that gates nothing fails" -body {
+    cutgates::drains [leaves cut_small.spice] {vgp inp}
+} -returnCodes error -result {no MOS gate on net inp}
+
+test drains-no-switch "a gate that switches nothing on the net fails" -body {
+    cutgates::across [leaves drains_extracted.spice] vgp p1e
+} -returnCodes error -result {the switches on p1e from vgp reach 0 nets (), not one}
+
 # Bad inputs
 test cut-no-gate "a net that no gate touches fails" -body {
     cut_small {vgp inp}
