@@ -6,6 +6,8 @@ First integrator input-referred noise, integration phase
 * with integ1 flattened and cut (vgp and vgn) after the title line. The
 * noise figures are static .noise estimates of a clocked circuit frozen in
 * one phase, and leave out the sampled kT/C noise of the clocked circuit.
+* scripts/referral.tcl runs the same circuit with the current source idrain
+* across the input pair's drains.
 
 .include spice/integ2.spice
 
@@ -19,6 +21,10 @@ First integrator input-referred noise, integration phase
 .param cut_vgn_dc = 0
 .param cut_vgp_ac = 0.5
 .param cut_vgn_ac = -0.5
+
+* Pair drain current
+.param drain_i_dc = 0
+.param drain_i_ac = 0
 
 * -------------------------------------------------- supply and references ---
 vsup   vdd    0      {vdd}

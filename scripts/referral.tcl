@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# referral.tcl    unity referral of OTA1's input to the modulator input
+# referral.tcl    referral of OTA1's input and drains to the modulator input
 # ----------------------------------------------------------------------------
 #
 # tclsh referral.tcl ?DECK?   (a command bench; DECK defaults to
@@ -9,20 +9,28 @@ source [file join [file dirname [info script]] command.tcl]
 source [file join [file dirname [info script]] dcmean.tcl]
 
 namespace eval referral {
-    variable level 0.3
+    variable level   0.3
+    variable current 20e-6
+    variable jobs    2
+    # Smallest static shift to refer to, 8.2 mV at tt
+    variable least   1e-3
 }
 
-# Settings of the two runs
+# Settings of the four runs
 # A slow differential voltage dv at the virtual grounds acts on Cs1 like an
 # input of dv. The loop holds the gate sides together, so a cut source
 # s_p - s_n moves the virtual grounds by -(s_p - s_n), and the cut run sets
-# s_p - s_n = -0.3 V to stand for an input of +0.3 V.
+# s_p - s_n = -0.3 V to stand for an input of +0.3 V. The current runs put
+# +I and -I across the pair's drains with no input.
 proc referral::runs {} {
     variable level
+    variable current
     set half [expr {$level / 2}]
     return [list \
-        cut   [list xin 0 cut_vgp_dc [expr {-$half}] cut_vgn_dc $half] \
-        input [list xin $level cut_vgp_dc 0 cut_vgn_dc 0]]
+        cut   [list xin 0 cut_vgp_dc [expr {-$half}] cut_vgn_dc $half drain_i_dc 0] \
+        input [list xin $level cut_vgp_dc 0 cut_vgn_dc 0 drain_i_dc 0] \
+        plus  [list xin 0 cut_vgp_dc 0 cut_vgn_dc 0 drain_i_dc $current] \
+        minus [list xin 0 cut_vgp_dc 0 cut_vgn_dc 0 drain_i_dc [expr {-$current}]]]
 }
 
 # Equivalent input of one run, on the +-1 scale of the bitstream
@@ -55,27 +63,86 @@ proc referral::gain {cut_dir input_dir} {
     return [list [expr {$cut / $input}] $cut_mean $input_mean [expr {$cut_mean / $input_mean}]]
 }
 
-# Both runs at once, each in its own folder
+# Gain of the current referral
+# The static shift is half the difference of the differential virtual
+# ground at +I and at -I, and the clocked equivalent half the difference of
+# the two runs' equivalent inputs, so the offset of each cancels. Each run
+# records its own current, which must be +I and -I of the static run.
+proc referral::current_gain {plus_dir minus_dir static_path} {
+    variable least
+    set static [wave::timing $static_path {current plus minus}]
+    dict for {key value} $static {
+        wave::finite $value "$static_path: $key"
+    }
+    set current [dict get $static current]
+    set shift [expr {([dict get $static plus] - [dict get $static minus]) / 2}]
+    if {abs($shift) < $least} {
+        error "the static shift, [format %.4g $shift] V at [format %.4g $current] A, is too small to refer to"
+    }
+
+    set vfs {}
+    foreach {dir sign} [list $plus_dir 1 $minus_dir -1] {
+        set timing [wave::timing [file join $dir dc_timing.txt] {vfs current}]
+        set run [dict get $timing current]
+        if {abs($run - $sign * $current) > 1e-6 * abs($current)} {
+            error "$dir ran at [format %.4g $run] A, not [format %.4g [expr {$sign * $current}]] A"
+        }
+        lappend vfs [dict get $timing vfs]
+    }
+    if {[lindex $vfs 0] != [lindex $vfs 1]} {
+        error "the current runs have different full scales ([join $vfs { and }] V)"
+    }
+
+    set plus [lindex [equivalent $plus_dir] 0]
+    set minus [lindex [equivalent $minus_dir] 0]
+    set clocked [expr {($plus - $minus) / 2 * [lindex $vfs 0]}]
+    return [list [expr {$clocked / $shift}] $clocked $shift $plus $minus]
+}
+
+# Static shift in the noise testbench's integration phase
+proc referral::static {settings dir} {
+    variable current
+    file mkdir $dir
+    command::spiceinit $dir
+    lassign [command::drain_source $settings xdut] card
+    command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings \
+        [dict get $settings cut_netlist] {} [list $card]
+    command::variant $dir noise.sp static.sp [list ".csparam drain_current = $current"] \
+        [file join $command::root benches referral_static.ctl]
+    command::ngspice $dir static.sp static.log
+    return [file join $dir static_shift.txt]
+}
+
+# Every transient, at most jobs at once, each in its own folder
 proc referral::simulate {settings template} {
-    set pipes {}
+    variable jobs
+    lassign [command::drain_source $settings xdut.xi1] card
+    set names {}
     foreach {name parameters} [runs] {
         set dir [file join [dict get $settings dir] $name]
         file mkdir $dir
         command::spiceinit $dir
         command::deck $template [file join $dir referral.sp] $settings \
-            [dict get $settings cut_netlist] $parameters
-        set here [pwd]
-        cd $dir
-        lappend pipes $name [open "|ngspice -b referral.sp >& referral.log" w]
-        cd $here
+            [dict get $settings cut_netlist] $parameters [list $card]
+        lappend names $name
     }
+
     set failed {}
-    foreach {name pipe} $pipes {
-        if {[catch {close $pipe}]} {
-            lappend failed $name
+    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
+        set pipes {}
+        foreach name [lrange $names $first [expr {$first + $jobs - 1}]] {
+            set here [pwd]
+            cd [file join [dict get $settings dir] $name]
+            lappend pipes $name [open "|ngspice -b referral.sp >& referral.log" w]
+            cd $here
+        }
+        foreach {name pipe} $pipes {
+            if {[catch {close $pipe}]} {
+                lappend failed $name
+            }
         }
     }
-    foreach {name pipe} $pipes {
+    foreach name $names {
         set dir [file join [dict get $settings dir] $name]
         if {$name in $failed} {
             error "ngspice failed in the $name run, see $dir/referral.log"
@@ -94,16 +161,29 @@ if {[info exists argv0] && [file tail $argv0] eq "referral.tcl"} {
         set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
         lassign [command::cut $settings {vgp vgn}] netlist cuts
         dict set settings cut_netlist $netlist
-        referral::simulate $settings $template
         set dir [dict get $settings dir]
-        referral::gain [file join $dir cut] [file join $dir input]
+        set drains [lindex [command::drain_source $settings xdut] 1]
+        set static [referral::static $settings [file join $dir static]]
+        referral::simulate $settings $template
+        list [referral::gain [file join $dir cut] [file join $dir input]] \
+             [referral::current_gain [file join $dir plus] [file join $dir minus] $static]
     } result]} {
         puts stderr "referral: $result"
         exit 1
     }
-    lassign $result gain cut_mean input_mean raw
+    lassign $result voltage current
+    lassign $voltage gain cut_mean input_mean raw
+    lassign $current current_gain clocked shift plus minus
+    dict for {net drain} $drains {
+        puts "drain of the $net device: $drain $source"
+    }
     puts "mean_cut = [format %.5f $cut_mean] $source"
     puts "mean_input = [format %.5f $input_mean] $source"
     puts "gain_raw = [format %.5f $raw] $source"
     puts "gain = [format %.5f $gain] $source"
+    puts "equivalent_plus = [format %.6f $plus] $source"
+    puts "equivalent_minus = [format %.6f $minus] $source"
+    puts "clocked_mv = [format %.5f [expr {$clocked * 1e3}]] $source"
+    puts "static_mv = [format %.5f [expr {$shift * 1e3}]] $source"
+    puts "current_gain = [format %.5f $current_gain] $source"
 }

@@ -55,7 +55,17 @@ proc write_run {dir bits states {last 288} {vdd 3.3} {period 97.65625e-9} {t1 2e
     close $chan
 }
 
+# Run at a drain current
+# The ideal loop at an input of x, recorded as a run at the given current.
+proc write_current_run {dir x current {start1 0.0} {start2 0.0}} {
+    write_run $dir {*}[ideal_loop $x $start1 $start2]
+    set chan [open [file join $dir dc_timing.txt] w]
+    puts $chan "t1 2e-6 tclk 97.65625e-9 vdd 3.3 vfs 1.2 first 33 last 288 current $current"
+    close $chan
+}
+
 set scratch [file join [temporaryDirectory] referral_scratch]
+set cases [file join $here cases]
 
 # Known answers
 # From these two states the raw means of 256 bits at 0.3 V are one bit
@@ -105,6 +115,90 @@ test referral-polarity "the cut run stands for +0.3 V at the input" -body {
     list [expr {[dict get $cut cut_vgn_dc] - [dict get $cut cut_vgp_dc]}] [dict get $cut xin] \
          [dict get $input xin] [dict get $input cut_vgp_dc] [dict get $input cut_vgn_dc]
 } -result {0.3 0 0.3 0 0}
+
+# Current referral
+# The static file of the cases reads 9.2 mV at +20 uA and -7.2 mV at
+# -20 uA, a shift of 8.2 mV about an offset of 1 mV.
+test referral-current-unity "runs shifted as the static virtual grounds read 1" -body {
+    write_current_run $scratch/unity/plus [expr {0.001 + 0.0082}] 2e-05 0.4 0.15
+    write_current_run $scratch/unity/minus [expr {0.001 - 0.0082}] -2e-05 -0.2 0.3
+    lassign [referral::current_gain $scratch/unity/plus $scratch/unity/minus \
+                 $cases/referral_static.txt] gain clocked shift plus minus
+    list [format %.6f $gain] [format %.4f [expr {$clocked * 1e3}]] [format %.4f [expr {$shift * 1e3}]] \
+         [format %.6f $plus] [format %.6f $minus]
+} -result {1.000000 8.2000 8.2000 0.007667 -0.006000}
+
+test referral-current-half "runs shifted half as far read 0.5" -body {
+    write_current_run $scratch/half/plus [expr {0.001 + 0.0041}] 2e-05
+    write_current_run $scratch/half/minus [expr {0.001 - 0.0041}] -2e-05
+    format %.6f [lindex [referral::current_gain $scratch/half/plus $scratch/half/minus \
+                             $cases/referral_static.txt] 0]
+} -result 0.500000
+
+test referral-current-sign "runs shifted against the static sign read -1" -body {
+    write_current_run $scratch/sign/plus [expr {0.001 - 0.0082}] 2e-05
+    write_current_run $scratch/sign/minus [expr {0.001 + 0.0082}] -2e-05
+    format %.6f [lindex [referral::current_gain $scratch/sign/plus $scratch/sign/minus \
+                             $cases/referral_static.txt] 0]
+} -result -1.000000
+
+test referral-current-offset "the offset cancels between +I and -I" -body {
+    write_current_run $scratch/offset/plus [expr {0.02 + 0.0082}] 2e-05
+    write_current_run $scratch/offset/minus [expr {0.02 - 0.0082}] -2e-05
+    format %.6f [lindex [referral::current_gain $scratch/offset/plus $scratch/offset/minus \
+                             $cases/referral_static.txt] 0]
+} -result 1.000000
+
+test referral-current-runs "the current runs carry +I and -I with no input or cut" -body {
+    set runs [referral::runs]
+    set result {}
+    foreach name {plus minus} {
+        set run [dict get $runs $name]
+        lappend result [format %.3g [dict get $run drain_i_dc]] [dict get $run xin] \
+            [dict get $run cut_vgp_dc] [dict get $run cut_vgn_dc]
+    }
+    lappend result [dict get $runs cut drain_i_dc] [dict get $runs input drain_i_dc]
+} -result {2e-05 0 0 0 -2e-05 0 0 0 0 0}
+
+test referral-current-folders "the +I and -I folders given the other way round fail" -body {
+    write_current_run $scratch/folders/plus [expr {0.001 + 0.0082}] 2e-05
+    write_current_run $scratch/folders/minus [expr {0.001 - 0.0082}] -2e-05
+    referral::current_gain $scratch/folders/minus $scratch/folders/plus $cases/referral_static.txt
+} -returnCodes error -match glob -result {*minus ran at -2e-05 A, not 2e-05 A}
+
+test referral-current-flat "a static shift of zero fails" -body {
+    write_current_run $scratch/flat/plus 0.001 2e-05
+    write_current_run $scratch/flat/minus 0.001 -2e-05
+    set path $scratch/flat/static_shift.txt
+    set chan [open $path w]
+    puts $chan "current 2e-05 plus 0.001 minus 0.001"
+    close $chan
+    referral::current_gain $scratch/flat/plus $scratch/flat/minus $path
+} -returnCodes error -match glob -result {the static shift, 0 V at 2e-05 A, is too small to refer to}
+
+test referral-current-no-static "a missing static shift fails" -body {
+    write_current_run $scratch/nostatic/plus 0.0092 2e-05
+    write_current_run $scratch/nostatic/minus -0.0072 -2e-05
+    referral::current_gain $scratch/nostatic/plus $scratch/nostatic/minus $scratch/nostatic/none.txt
+} -returnCodes error -match glob -result {*none.txt: missing}
+
+test referral-current-nan "a static shift of NaN fails" -body {
+    write_current_run $scratch/nan/plus 0.0092 2e-05
+    write_current_run $scratch/nan/minus -0.0072 -2e-05
+    referral::current_gain $scratch/nan/plus $scratch/nan/minus $cases/referral_static_nan.txt
+} -returnCodes error -match glob -result {*plus: not a number: nan}
+
+test referral-current-short "a static file cut short fails" -body {
+    write_current_run $scratch/short/plus 0.0092 2e-05
+    write_current_run $scratch/short/minus -0.0072 -2e-05
+    referral::current_gain $scratch/short/plus $scratch/short/minus $cases/referral_static_short.txt
+} -returnCodes error -match glob -result {*odd number of words}
+
+test referral-current-unrecorded "a run that records no current fails" -body {
+    write_current_run $scratch/unrecorded/plus 0.0092 2e-05
+    write_run $scratch/unrecorded/minus {*}[ideal_loop -0.0072]
+    referral::current_gain $scratch/unrecorded/plus $scratch/unrecorded/minus $cases/referral_static.txt
+} -returnCodes error -match glob -result {*dc_timing.txt: no current}
 
 # Bad runs
 test referral-flat "an input run with no clear mean fails" -body {
