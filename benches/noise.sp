@@ -1,13 +1,13 @@
 First integrator input-referred noise, integration phase
 * ----------------------------------------------------------------------------
-* noise.sp    integ1 noise referred to the cut at OTA1's input gates
+* noise.sp    integ1 noise at the virtual grounds, integration phase
 * ----------------------------------------------------------------------------
-* Run by scripts/noise.tcl, which puts the corner header and the netlist
-* with integ1 flattened and cut (vgp and vgn) after the title line. The
-* noise figures are static .noise estimates of a clocked circuit frozen in
-* one phase, and leave out the sampled kT/C noise of the clocked circuit.
-* scripts/referral.tcl runs the same circuit with the current source idrain
-* across the input pair's drains.
+* Run by scripts/noise.tcl, which puts the corner header, the netlist with
+* integ1 flattened and cut (vgp and vgn), the current source idrain across
+* the input pair's drains and the probe etop of the Cs1 top plates (node
+* top_plates) after the title line. The noise figures are static .noise
+* estimates of a clocked circuit frozen in one phase, and leave out the
+* sampled kT/C noise of the clocked circuit.
 
 .include spice/integ2.spice
 
@@ -22,7 +22,7 @@ First integrator input-referred noise, integration phase
 .param cut_vgp_ac = 0.5
 .param cut_vgn_ac = -0.5
 
-* Pair drain current
+* Pair drain current, AC only in its own run
 .param drain_i_dc = 0
 .param drain_i_ac = 0
 
@@ -107,6 +107,9 @@ wrdata cut_ac.txt gain
 noise v(v1p, v1n) v.xdut.vcut_vgp $sweep
 setplot previous
 wrdata cut_noise.txt onoise_spectrum
+noise v(xdut.vgp, xdut.vgn) v.xdut.vcut_vgp $sweep
+setplot previous
+wrdata vg_noise.txt onoise_spectrum
 
 * ---------------------------------------------------- DC paths raised ---
 * The 1 Tohm paths are raised a thousandfold for a second pass, which must
@@ -123,12 +126,28 @@ wrdata open_ac.txt gain
 noise v(v1p, v1n) v.xdut.vcut_vgp $sweep
 setplot previous
 wrdata open_noise.txt onoise_spectrum
+noise v(xdut.vgp, xdut.vgn) v.xdut.vcut_vgp $sweep
+setplot previous
+wrdata open_vg_noise.txt onoise_spectrum
 alter rdcp = 1e12
 alter rdcn = 1e12
 alter rdc2p = 1e12
 alter rdc2n = 1e12
 alter rdcsp = 1e12
 alter rdcsn = 1e12
+
+* ------------------------------------------------- pair drain current ---
+* Cs1 holds its top plate's voltage when p2e opens, and the p2e switch
+* filters the virtual grounds on the way there, so the noise bandwidth is
+* read at the top plates.
+alter v.xdut.vcut_vgp ac = 0
+alter v.xdut.vcut_vgn ac = 0
+alter idrain ac = 1
+ac $sweep
+let transfer = mag(v(xdut.vgp) - v(xdut.vgn))
+let top = mag(v(top_plates))
+wrdata drain_ac.txt transfer top
+alter idrain ac = 0
 
 * ------------------------------------------------------------ hold state ---
 * The earlier bench's state, referred to the modulator input x: input
@@ -139,8 +158,6 @@ alter vp2 dc = 0
 alter vdp dc = 0
 alter vdpb dc = $&vsup
 alter vx ac = 1
-alter v.xdut.vcut_vgp ac = 0
-alter v.xdut.vcut_vgn ac = 0
 ac $sweep
 let gain = mag(v(v1p) - v(v1n))
 wrdata hold_ac.txt gain

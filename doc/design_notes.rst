@@ -684,3 +684,30 @@ finished. No setting is therefore free of stops; each moves the trajectory
 away from or onto a Newton failure of the kind in note 1.27. The harness is
 left as it is, and the two runs are listed in signoff/pending as
 crossing_model_stops.
+
+1.51 Noise bandwidth of the virtual-ground referral
+---------------------------------------------------
+
+With the noise row referred at the virtual grounds, the p2 noise bandwidth
+was first taken from the AC transfer of a drain current of the input pair
+to the differential virtual ground. On the extracted integ1 at tt its
+corner read 177 MHz (278 MHz as a single pole), against 47.9 MHz for the
+gain from the cut to v1, so the model's folded OTA term would have stayed
+about where the cut had put it. Cs1 holds the voltage of its top plate when
+p2e opens, and the p2e switch filters the virtual grounds on the way there,
+so that voltage is what the loop samples. The bench now reads the same
+transfer at the Cs1 top plates, found beyond the p2e switches by
+connectivity and read through a bench probe.
+
+Its corner is 57.2 MHz at tt, but the transfer keeps a shelf at 50 to 70 %
+of its low-frequency value up to about 110 MHz, so a single pole from the
+corner gave 89.8 MHz at tt and 46.7 MHz at slow_hot where the integral of
+the squared transfer gives 101.4 and 72.6 MHz. The bench therefore takes
+the integral, over the sweep and beyond 2 GHz as the power law of the
+sweep's last decade. A first guard that required the transfer to end the
+sweep below 3 % of its low-frequency value withheld the figures of the
+schematic integ1 (3.9 %), whose tail beyond 2 GHz is only 2.3 % of its
+123 MHz. The figures are now withheld when the squared transfer falls no
+faster than 1/f in that decade, when the tail is more than a tenth of the
+whole, or when the transfer at the top plates differs from that at the
+virtual grounds by more than 5 % at 20 Hz.

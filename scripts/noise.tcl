@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noise.tcl    integ1 noise bench, cut at OTA1's input gates
+# noise.tcl    integ1 noise bench, referred at the virtual grounds
 # ----------------------------------------------------------------------------
 #
 # tclsh noise.tcl   (a command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
@@ -19,6 +19,7 @@ namespace eval noise {
     variable cp_at      1e6
     variable tolerance  0.05
     variable path_limit 0.1
+    variable tail_limit 0.1
 }
 
 # Wiring capacitance of the virtual grounds, mean of the nets
@@ -47,6 +48,15 @@ proc noise::wiring {netlist nets} {
 # Figures and failed checks of one run folder
 # fs is the clock rate; the white density is the lowest input density up
 # to fs/2.
+#
+# Every noise source of OTA1 is a drain current, and in the clocked
+# integrator a slow voltage at the virtual grounds moves Cs1 times it into
+# Ci1 each clock, as an input of that voltage would. The referral bench
+# holds the clocked input equivalent of a drain current to its static
+# virtual-ground shift within 5 % of one (the referral_current row), so the
+# input-referred density is the virtual grounds' own. The cut at the gates
+# refers a drain current 1 + Cp/(Cs1 + Ci1 + Cw) too high, and its figure
+# is kept for reference only.
 proc noise::measure {dir fs wiring} {
     variable ratio
     variable ci1
@@ -56,24 +66,40 @@ proc noise::measure {dir fs wiring} {
     variable cp_at
     variable tolerance
     variable path_limit
+    variable tail_limit
 
-    set cut_gain [spectrum::column [spectrum::read [file join $dir cut_ac.txt]] gain]
-    set cut_noise [spectrum::column [spectrum::read [file join $dir cut_noise.txt]] onoise_spectrum]
-    lassign [spectrum::refer $cut_noise $cut_gain] frequencies input
-
+    lassign [spectrum::column [spectrum::read [file join $dir vg_noise.txt]] onoise_spectrum] \
+        frequencies input
     set figures [dict create]
     dict set figures density_nv [expr {[spectrum::average $frequencies $input $low $audio] * 1e9}]
     dict set figures density_4k_nv [expr {[spectrum::average $frequencies $input $low $listening] * 1e9}]
     dict set figures white_nv [expr {[spectrum::lowest $frequencies $input $low [expr {$fs / 2}]] * 1e9}]
 
-    # Single-pole noise bandwidth
-    # Above about 100 MHz the cut source drives the gate capacitance against
-    # the switch resistance, so the gain levels off near 40 % and the plain
-    # integral of the squared gain has no limit.
-    lassign $cut_gain gain_frequencies gains
-    set corner [spectrum::corner $gain_frequencies $gains]
-    dict set figures corner_mhz [expr {$corner / 1e6}]
-    dict set figures bandwidth_mhz [expr {acos(-1) / 2 * $corner / 1e6}]
+    # Noise bandwidth of a drain current at the Cs1 top plates
+    # The integral of the squared transfer, normalised, over the sweep and
+    # beyond it as the power law of its last decade. The transfer has a
+    # shelf between its corner and about 110 MHz, which a single pole from
+    # the corner leaves out.
+    set table [spectrum::read [file join $dir drain_ac.txt]]
+    lassign [spectrum::column $table top] top_frequencies tops
+    set top_lf [lindex $tops 0]
+    set squares [lmap value $tops {expr {pow($value / $top_lf, 2)}}]
+    set start [lindex $top_frequencies 0]
+    set end [lindex $top_frequencies end]
+    set body [spectrum::band $top_frequencies $squares $start $end]
+    set last [lindex $squares end]
+    set slope [expr {log($last / [spectrum::at $top_frequencies $squares [expr {$end / 10}]]) / log(10)}]
+    set tail [expr {$slope < -1 ? $last * $end / (-1 - $slope) : 0.0}]
+    dict set figures corner_mhz [expr {[spectrum::corner $top_frequencies $tops] / 1e6}]
+    dict set figures bandwidth_mhz [expr {($body + $tail) / 1e6}]
+    set transfer [lindex [spectrum::column $table transfer] 1 0]
+    dict set figures transimpedance_kohm [expr {$transfer / 1e3}]
+
+    # Cut-referred density, for reference
+    set cut_gain [spectrum::column [spectrum::read [file join $dir cut_ac.txt]] gain]
+    set cut_noise [spectrum::column [spectrum::read [file join $dir cut_noise.txt]] onoise_spectrum]
+    lassign [spectrum::refer $cut_noise $cut_gain] cut_frequencies cut_input
+    dict set figures cut_density_nv [expr {[spectrum::average $cut_frequencies $cut_input $low $audio] * 1e9}]
 
     # Cp of each side with the virtual grounds held
     set table [spectrum::read [file join $dir cp_ac.txt]]
@@ -88,17 +114,22 @@ proc noise::measure {dir fs wiring} {
     # voltage near zero, so the gain is (Cs1 + Ci1 + Cw)/Ci1 and not
     # (Cs1 + Ci1 + Cp)/Ci1. Cw is the extracted wiring on the network side,
     # none in the schematic.
-    set gain [lindex $gains 0]
+    set gain [lindex $cut_gain 1 0]
     set expected [expr {1 + $ratio + $wiring / $ci1}]
     dict set figures cw_pf [expr {$wiring * 1e12}]
     dict set figures gain_lf $gain
     dict set figures gain_expected $expected
 
+    # DC paths raised, both referrals
+    lassign [spectrum::column [spectrum::read [file join $dir open_vg_noise.txt]] onoise_spectrum] \
+        open_frequencies open_input
+    set open [expr {[spectrum::average $open_frequencies $open_input $low $audio] * 1e9}]
+    set change [expr {100 * abs($open / [dict get $figures density_nv] - 1)}]
     set open_gain [spectrum::column [spectrum::read [file join $dir open_ac.txt]] gain]
     set open_noise [spectrum::column [spectrum::read [file join $dir open_noise.txt]] onoise_spectrum]
     lassign [spectrum::refer $open_noise $open_gain] open_frequencies open_input
     set open [expr {[spectrum::average $open_frequencies $open_input $low $audio] * 1e9}]
-    set change [expr {100 * abs($open / [dict get $figures density_nv] - 1)}]
+    set change [expr {max($change, 100 * abs($open / [dict get $figures cut_density_nv] - 1))}]
     dict set figures path_change_pct $change
 
     set hold_gain [spectrum::column [spectrum::read [file join $dir hold_ac.txt]] gain]
@@ -113,6 +144,14 @@ proc noise::measure {dir fs wiring} {
     if {$change > $path_limit} {
         lappend failures "the bench-only DC paths change the noise by [format %.3f $change] %"
     }
+    if {$transfer <= 0 || abs($top_lf / $transfer - 1) > $tolerance} {
+        lappend failures "the Cs1 top plates do not follow the virtual grounds at [lindex $top_frequencies 0] Hz"
+    }
+    if {$slope >= -1} {
+        lappend failures "the top plates' squared transfer falls as f^[format %.2f $slope] in the sweep's last decade, so its noise bandwidth has no limit"
+    } elseif {$tail > $tail_limit * ($body + $tail)} {
+        lappend failures "the top plates' noise bandwidth beyond [format %.3g $end] Hz is [format %.3g [expr {$tail / 1e6}]] MHz, more than a tenth of the whole"
+    }
     if {$cp <= 0 || abs($cpn / $cp - 1) > $tolerance} {
         lappend failures "Cp of the two sides, [format %.4g $cp] and [format %.4g $cpn] F, is not positive and matched"
     }
@@ -120,7 +159,8 @@ proc noise::measure {dir fs wiring} {
 }
 
 # Both noise decks in the run folder of a command bench
-# Returns the figures, the failed checks, the cuts and the integ1 it read.
+# Returns the figures, the failed checks, the cuts, the integ1 it read and
+# the pair's drain nets.
 proc noise::run {settings} {
     if {[regexp -nocase {\mklu\M} [dict get $settings options]]} {
         error "the header selects KLU, which breaks .noise"
@@ -128,15 +168,18 @@ proc noise::run {settings} {
     set dir [dict get $settings dir]
     set source "(integ1 [cutgates::integ1_kind [dict get $settings netlist]])"
     lassign [command::cut $settings {vgp vgn}] netlist cuts
+    lassign [command::drain_source $settings xdut] source_card drains
+    lassign [command::top_probe $settings xdut] probe_card
     command::spiceinit $dir
-    command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings $netlist
+    command::deck [file join $command::root benches noise.sp] [file join $dir noise.sp] $settings \
+        $netlist {} [list $source_card $probe_card]
     command::ngspice $dir noise.sp noise.log
     command::variant $dir noise.sp noise_cp.sp [command::nodeset $dir noise.sp] \
         [file join $command::root benches noise_cp.ctl]
     command::ngspice $dir noise_cp.sp noise_cp.log
     set fs [expr {[dict get $settings speed] > 0.5 ? 10.24e6 : 2.56e6}]
     lassign [measure $dir $fs [wiring $netlist {vgp vgn}]] figures failures
-    return [list $figures $failures $cuts $source]
+    return [list $figures $failures $cuts $source $drains]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
@@ -144,6 +187,6 @@ if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
         puts stderr "noise: $result"
         exit 1
     }
-    lassign $result figures failures cuts source
-    command::report noise $source $cuts $figures $failures
+    lassign $result figures failures cuts source drains
+    command::report noise $source $cuts $figures $failures [dict create drains $drains]
 }
