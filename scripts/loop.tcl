@@ -16,6 +16,9 @@ namespace eval loop {
 
     # set at run time, not compiled in
     variable runtime {SEED PHASE}
+
+    # icarus, or verilator for long sweeps
+    variable simulator icarus
 }
 
 # One tool run, with its output as the error text on a failure
@@ -53,11 +56,12 @@ proc loop::bits {path clocks} {
     return $bits
 }
 
-# Compiled model in dir
+# Compiled model in dir, returned as the command that runs it
 # The parameters left out keep the defaults of the testbench; SEED and
 # PHASE are not compiled in and are ignored here.
 proc loop::compile {dir parameters} {
     variable model
+    variable simulator
     variable reals
     variable integers
     variable runtime
@@ -79,15 +83,26 @@ proc loop::compile {dir parameters} {
         if {$name eq "CLOCKS" && $value < 1} {
             error "parameter CLOCKS: $value, expected at least 1"
         }
-        lappend overrides -Pshavix_model_tb.$name=$value
+        lappend overrides $name=$value
     }
 
     file mkdir $dir
-    set image [file join [file normalize $dir] loop.vvp]
-    file delete -force $image
-    call iverilog -g2012 -o $image {*}$overrides \
-        [file join $model shavix_model.sv] [file join $model shavix_model_tb.sv]
-    return $image
+    set sources [list [file join $model shavix_model.sv] [file join $model shavix_model_tb.sv]]
+    if {$simulator eq "icarus"} {
+        set image [file join [file normalize $dir] loop.vvp]
+        file delete -force $image
+        call iverilog -g2012 -o $image \
+            {*}[lmap override $overrides {string cat -Pshavix_model_tb. $override}] {*}$sources
+        return [list vvp -n $image]
+    }
+    if {$simulator ne "verilator"} {
+        error "simulator $simulator: expected icarus or verilator"
+    }
+    set build [file join [file normalize $dir] verilated]
+    file delete -force $build
+    call verilator --binary -j 1 --timing --top-module shavix_model_tb -Mdir $build \
+        {*}[lmap override $overrides {string cat -G $override}] {*}$sources
+    return [list [file join $build Vshavix_model_tb]]
 }
 
 # Seed and start phase of a run
@@ -101,21 +116,21 @@ proc loop::start {seed phase} {
     return [list +seed=$seed +phase=$phase]
 }
 
-# One run of a compiled model, its bits in dir
+# One run of the compiled model's command, its bits in dir
 # Returns a dict of bits (clocks 1 to CLOCKS), peak_v1 and peak_v2, and with
 # trace set also states, each clock's {x v1 v2 y}.
-proc loop::simulate {image dir {seed 1} {phase 0} {trace 0}} {
+proc loop::simulate {command dir {seed 1} {phase 0} {trace 0}} {
     file mkdir $dir
     set path [file join [file normalize $dir] bits.txt]
     set states [file join [file normalize $dir] trace.txt]
     file delete -force $path $states
     set record [expr {$trace ? [list +trace=$states] : {}}]
-    set output [call vvp -n $image +bits=$path {*}[start $seed $phase] {*}$record]
+    set output [call {*}$command +bits=$path {*}[start $seed $phase] {*}$record]
 
     set result {}
     foreach name {peak_v1 peak_v2 clocks} {
         if {![regexp -line "^$name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
-            error "vvp printed no $name:\n$output"
+            error "the model printed no $name:\n$output"
         }
         dict set result $name $value
     }
@@ -156,8 +171,8 @@ proc loop::run {dir {parameters {}}} {
     set seed [expr {[dict exists $parameters SEED] ? [dict get $parameters SEED] : 1}]
     set phase [expr {[dict exists $parameters PHASE] ? [dict get $parameters PHASE] : 0}]
     start $seed $phase
-    set image [compile $dir $parameters]
-    return [simulate $image $dir $seed $phase]
+    set command [compile $dir $parameters]
+    return [simulate $command $dir $seed $phase]
 }
 
 # Seeds 1 to count with start phases spread over half a period, because a
@@ -172,12 +187,12 @@ proc loop::starts {count} {
 
 # One compile, one run for each seed and start phase pair of starts
 proc loop::runs {dir parameters starts} {
-    set image [compile $dir $parameters]
+    set command [compile $dir $parameters]
     set results {}
     set index 0
     foreach pair $starts {
         lassign $pair seed phase
-        lappend results [simulate $image [file join $dir run$index] $seed $phase]
+        lappend results [simulate $command [file join $dir run$index] $seed $phase]
         incr index
     }
     return $results
@@ -205,7 +220,7 @@ proc loop::pooled {dir parameters starts vfs cycles band} {
 # states is a list of {x v1 v2 y}, y 1 or -1, for consecutive clocks from
 # reset; the result holds the model's {v1 v2} after each.
 proc loop::replay {dir parameters states} {
-    set image [compile $dir $parameters]
+    set command [compile $dir $parameters]
     set input [file join [file normalize $dir] states.txt]
     set output [file join [file normalize $dir] next.txt]
     file delete -force $output
@@ -218,9 +233,9 @@ proc loop::replay {dir parameters states} {
         puts $chan [join $state " "]
     }
     close $chan
-    set text [call vvp -n $image +states=$input +next=$output]
+    set text [call {*}$command +states=$input +next=$output]
     if {![regexp -line {^clocks (\d+)$} $text -> count] || $count != [llength $states]} {
-        error "vvp replayed no [llength $states] clocks:\n$text"
+        error "the model replayed no [llength $states] clocks:\n$text"
     }
 
     return [table $output 2 [llength $states]]

@@ -872,6 +872,8 @@ proc model::write_spectrum {path spectrum fs} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    # Verilator carries the 65,536-clock runs, Icarus the tests.
+    set loop::simulator verilator
     if {[catch {
         set settings [command::environment]
         set dir [dict get $settings dir]

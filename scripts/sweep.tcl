@@ -121,6 +121,7 @@ if {[info exists argv0] && [file tail $argv0] eq "sweep.tcl"} {
         exit 2
     }
     lassign $argv rundir mode output
+    set loop::simulator verilator
 
     # The output is written only once every level has run, so a failed
     # sweep never leaves a partial file behind.

@@ -86,6 +86,24 @@ foreach patch {model_dac_sign.patch model_dac_double.patch} {
     } -result 0
 }
 
+test loop-verilator "a Verilator build gives the bits of the Icarus build" -body {
+    set parameters {AMPLITUDE 0.6 CLOCKS 4096 KTC_RMS 1e-3 OTA_RMS 5e-4 DITHER_RMS 0.1
+        SAMPLE_HIGH1 -1e-3 SAMPLE_LOW3 2e-3 STEP_LEVEL 1e-4 SLEW 1e-3 GAIN1 2e4 OFFSET -1e-3 HYST 2e-3}
+    set icarus [loop::simulate [loop::compile $scratch/icarus $parameters] $scratch/icarus 7 0.3]
+    set loop::simulator verilator
+    set verilator [loop::simulate [loop::compile $scratch/verilator $parameters] $scratch/verilator 7 0.3]
+    set loop::simulator icarus
+    list [expr {[dict get $icarus bits] eq [dict get $verilator bits]}] \
+        [expr {[dict get $icarus peak_v1] == [dict get $verilator peak_v1]}]
+} -result {1 1}
+
+test loop-simulator "an unknown simulator fails" -body {
+    set loop::simulator spice
+    catch {loop::compile $scratch/spice {CLOCKS 8}} message
+    set loop::simulator icarus
+    set message
+} -result {simulator spice: expected icarus or verilator}
+
 # Bad inputs
 test loop-unknown "an unknown parameter fails" -body {
     loop::run $scratch/unknown {DC 0.6 GAIN 1e4}

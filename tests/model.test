@@ -430,8 +430,8 @@ test model-contributions-known "a slewing transfer's third harmonic, an idle gro
 # ------------------------------------------------------------- one step ---
 # The model's own trajectory, from a traced run at half scale
 proc own_trajectory {dir parameters} {
-    set image [loop::compile $dir [dict merge $parameters {DC 0.6 CLOCKS 288}]]
-    set run [loop::simulate $image $dir 1 0 1]
+    set command [loop::compile $dir [dict merge $parameters {DC 0.6 CLOCKS 288}]]
+    set run [loop::simulate $command $dir 1 0 1]
     set states [lmap state [dict get $run states] {lrange $state 1 2}]
     set bits [lmap state [dict get $run states] {lindex $state 3}]
     list $states $bits
