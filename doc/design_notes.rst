@@ -757,3 +757,41 @@ schematic integ1 (3.9 %), whose tail beyond 2 GHz is only 2.3 % of its
 faster than 1/f in that decade, when the tail is more than a tenth of the
 whole, or when the transfer at the top plates differs from that at the
 virtual grounds by more than 5 % at 20 Hz.
+
+1.55 Model runs that repeated each other
+----------------------------------------
+
+The first pooled SNDR of the model took eight runs with seeds 1 to 8 and
+start phases spread over a whole period of the sine. With the capacitor
+ratios alone (no noise, so the seed does nothing) runs 1 and 5, 2 and 6,
+and so on read the same in-band noise to every digit, because a sine
+started half a period later is the same record with the opposite sign.
+Only four of the eight runs were distinct. The start phases are now spread
+over half a period.
+
+1.56 Contributions that read below zero on a dithered base
+----------------------------------------------------------
+
+Each contribution is the mean, over eight runs with the same seeds and
+start phases, of the in-band noise with the effect less that of the base
+without it. In a trial with tt-like parameters (65,536 clocks, audio
+band), effects of under about 5e-12 V^2 still read below zero in the mean:
+the integrator gains and their fall -7e-12 V^2 on a base of the kT/C and
+OTA noise, -3.5e-12 V^2 on a base with a dither of 0.1 V rms at the
+comparator input, and +1.4e-12 V^2 with 0.3 V rms. With the same noise
+draws the two loops still part after their first differing bit, so the
+quantization noise of the pair does not cancel, and each run's in-band
+noise moves by about 6e-12 V^2 with the pattern. The bench therefore uses
+a dither of 0.3 V rms (a quarter of vfs) and prints each contribution
+with the standard error of its mean, so that a value within its error of
+zero reads as no measurable effect. The full model's SNDR carries no
+dither.
+
+1.57 States printed to six digits
+---------------------------------
+
+The first record of the dc bench's integrator states used echo, which
+prints six significant digits, so v1 near 0.8 V came out to 1 uV where the
+one-step residual is tens of microvolts. The states are now kept in
+vectors and written by wrdata, whose values carry the seven digits of the
+measure results.
