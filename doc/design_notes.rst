@@ -774,8 +774,9 @@ over half a period.
 
 Each contribution is the mean, over eight runs with the same seeds and
 start phases, of the in-band noise with the effect less that of the base
-without it. In a trial with tt-like parameters (65,536 clocks, audio
-band), effects of under about 5e-12 V^2 still read below zero in the mean:
+without it. In a trial with the parameters of
+tests/cases/sweep_parameters.txt (65,536 clocks, audio band), effects of
+under about 5e-12 V^2 still read below zero in the mean:
 the integrator gains and their fall -7e-12 V^2 on a base of the kT/C and
 OTA noise, -3.5e-12 V^2 on a base with a dither of 0.1 V rms at the
 comparator input, and +1.4e-12 V^2 with 0.3 V rms. With the same noise
