@@ -389,10 +389,10 @@ refresh bank, the cut netlist and the referral window were found sound.
        therefore read 16 to 17 nV/rtHz at the fast corner on the input the
        specification names, against the 21.6 printed.
      - serious
-     - None in this landing. The row stays judged at the cut, as the plan
-       defines it, and stays unmet. A clocked referral of a current at the
-       folding nodes is listed.
-     - ``noise_current_referral`` in ``signoff/pending``.
+     - None in that landing, where the row stayed judged at the cut. Since
+       then a clocked referral of a current at the pair's drains decides
+       the referral, and the row is read at the virtual grounds (case C3).
+     - ``referral_current`` row; ``noise_integ1`` at every corner.
    * - W2
      - The solver retry in the harness could not rescue a sample, because
        signoff voids a run whose log carries "Timestep too small" anywhere.
@@ -423,3 +423,144 @@ refresh bank, the cut netlist and the referral window were found sound.
      - None. The power row is met with that margin, and the gap chains
        cannot shrink while the gap at ff, 3.6 V, -20 C is 2.4 ns against 2.
      - ``power_audio``; clkgen ``power_uw``.
+
+5. Review of the drawn and modelled modulator
+=============================================
+
+The landing with integ1 drawn, the loop model and the datasheet was read as
+netlists, layout and extraction, with short runs at ss, 3.0 V, 85 C and at
+the slow corner, a behavioural loop fed with the measured errors, and a
+profile of the transient (C). The revised architecture went to one more
+reviewer with no part in it (P). The cases that the model and its benches
+answer are covered below; the sizing of integ1 for slow_hot, its new drawing
+and the decimator are not built yet, and their cases name the pending row
+that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1
+     - At ss, 3.0 V, 85 C the bottom plate of Cs1 moves from the last DAC
+       level to x through the 200 ohm source, the input tgate and the 4 um
+       top-plate switch in a 38 ns window, and samples x = +0.6 V with an
+       error of 12.8 mV after y = +1 and 51.9 mV after y = -1. The model
+       sampled ideally and no bench started p1 from a DAC level.
+     - serious
+     - slow_hot is a corner of every row but the 288-clock DC rows. The
+       model bench's sampling deck runs integ1 from the real clock
+       generator and the comparator-gated DAC, steps x over +-vfs after
+       each DAC level, and the model adds the fitted error of each clock.
+       The switches are not resized yet, so sndr_audio misses at slow_hot.
+     - Sampling deck in the ``model`` bench at every corner;
+       ``sndr_audio`` at slow_hot, in ``signoff/pending``.
+   * - C2
+     - A full DAC step falls 5.9 mV short at ss, 3.0 V, 85 C, mostly from
+       switch resistance, and the step bench used bench phases with a 3 ns
+       gap against the clock generator's 5.3 ns, from v1 near 0.
+     - serious
+     - The model's step deck runs on the same harness as the sampling deck
+       and steps v1 from both ends of the swing (+-0.9 V) and back, twelve
+       sizes of both signs; the transfer is fitted as an offset, a DAC level
+       term, a gain, a bend and a cubic term against the charge actually
+       sampled. integ1_step stays the drawn block's own row, on integ1
+       alone, and holds at slow_hot too.
+     - Step deck in the ``model`` bench; ``integ1_step`` in
+       ``signoff/integ1.toml`` at four corners.
+   * - C3
+     - The noise row divided by the gain from the cut at the gates, which
+       overstates a drain current by about 1 + Cp/(Cs1 + Ci1 + Cw).
+     - serious
+     - The referral bench applies +-20 uA across the input pair's drains in
+       two 288-clock transients and compares the input equivalent with the
+       static shift of the virtual grounds for the same current. The gain
+       reads 1.02, so the noise row and the model's OTA noise are read at
+       the virtual grounds, with the p2 noise bandwidth of a drain current
+       at the Cs1 top plates (design note 1.54).
+     - ``referral_current`` row; ``noise_integ1`` at every corner and at
+       the six crossings (runs/crossing_noise_*.txt).
+   * - C4
+     - The in-band noise of the single-bit loop moves by 1 to 2 dB with the
+       start, and single-run differences made contributions negative.
+     - serious
+     - The model's SNDR is the power mean of eight runs with seeds 1 to 8
+       and start phases over half a period (design note 1.55), printed
+       with the lowest run and the spread. Each contribution is the mean
+       difference, run for run, against a base dithered at the comparator
+       input, with its standard error (design note 1.56). An effect within
+       its error of zero can still read slightly below zero.
+     - ``model`` bench figures ``sndr_min_db``, ``spread_db`` and
+       ``*_error_v2``; ``tests/sndr.test``, ``tests/model.test``.
+   * - C5
+     - A half-scale DC mean is 0.5 for almost any coefficients, so the
+       agree row cannot see a wrong model.
+     - serious
+     - The agree bench also replays the model one clock at a time from the
+       transistors' v1 and v2 at the fall of p1e and the bit they decided,
+       with every loop parameter in force, and holds its next v1 to theirs.
+     - ``agree_step`` row, with the limit derived in the README; tests of
+       the model's own trajectory, a one-clock slip and a doubled b1.
+   * - C6
+     - The DAC charge drawn from refp depends on x, and the datasheet named
+       no reference impedance.
+     - minor
+     - Not built yet.
+     - ``reference_impedance`` in ``signoff/pending``.
+   * - C7
+     - The folding NMOS of the listening mode keeps 57 mV of margin at the
+       slow corner from a fixed bias, and v1 reaches 0.54 V a side.
+     - serious
+     - Not built yet.
+     - ``fold_bias_tracking`` in ``signoff/pending``.
+   * - C8
+     - The routing of integ1 is not mirrored (vgp to foldn 25.5 fF against
+       vgn to foldp 5.1 fF).
+     - minor
+     - Not built yet.
+     - ``integ1_mirrored_routing`` in ``signoff/pending``.
+   * - C9
+     - A 288-clock run cost 12 to 14 CPU minutes at trtol = 2, and CI about
+       350 CPU minutes.
+     - serious
+     - See the transient section of the README.
+     - README CPU tables; ``transient_cost`` and ``ci_time``.
+   * - P1
+     - A reference source resistance R puts an x^2 term on the DAC level,
+       -87.5 dBc at 20 ohms and slow_hot, with no model term.
+     - serious
+     - Not built yet.
+     - ``reference_impedance`` in ``signoff/pending``.
+   * - P2
+     - An open-loop replay of the transistors' bitstream integrates every
+       residual, so a trajectory check either fails on harmless offsets or
+       hides a coefficient error.
+     - serious
+     - The residual is taken one step at a time from the transistors' own
+       state (case C5).
+     - ``agree_step``; ``tests/model.test`` (own trajectory reads zero, a
+       one-clock slip and a doubled b1 fail).
+   * - P3
+     - Four corners on every row need about 260 CPU minutes even at 4
+       minutes a run.
+     - serious
+     - dc_tracking and agree stay at the specification's three corners;
+       their slow_hot runs are recorded outside CI by ``make slow-hot``.
+       Every item of CI is in the README's CPU table.
+     - README CPU table; ``ci_time``; runs/slow_hot_*.txt.
+   * - P4
+     - The decimator's standard cells run at 1.2 V while the top has only
+       the 3.3 V supply.
+     - serious
+     - Not built yet.
+     - ``shavix:spec:decimator_*`` in ``signoff/pending``.
+   * - P5
+     - A decimator word marked valid can carry the modulator's settling
+       after a restart.
+     - serious
+     - Not built yet.
+     - ``shavix:spec:decimator_*`` in ``signoff/pending``.
