@@ -155,21 +155,32 @@ to +1 at p2d, so the DAC and dout always carry the same bit.
 ### The model
 
 The long spectra come from a real-number SystemVerilog model of the loop,
-`model/shavix_model.sv`, one update a clock in differential volts, run in
-Icarus Verilog (`scripts/loop.tcl`) and linted by Verilator. Its parameters
-come from block simulations at the corner of each run, and the model bench
+`model/shavix_model.sv`, one update a clock in differential volts:
+
+    v1[n+1] = v1[n] (1 - b1/A1(v1)) + T(d[n], y[n])
+    d[n]    = b1 (x[n] + e(x[n], y[n-1]) + noise - y[n] vfs)
+    T(d, y) = c0 + cy y + d (settle + bend d - slew d^2)
+    v2[n+1] = v2[n] (1 - b2/A2(v2)) + b2 v1[n]
+    y[n]    = sign(x[n] + w1 v1[n] + w2 v2[n] - offset + y[n-1] hyst/2)
+
+where e is the error of the voltage that Cs1 holds at the end of p1, a
+cubic in x for each previous DAC level, and A1 and A2 are the OTA gains
+with their fall over the swing. It runs in Icarus Verilog for its tests
+and, for the model bench and the datasheet sweep, from a Verilator build
+that gives the same bits (`scripts/loop.tcl`). Its parameters come from
+block simulations at the corner of each run, and the model bench
 (`scripts/model.tcl`) takes them as listed below before it runs the model.
 
 | Parameter | Source |
 |---|---|
 | b1, b2, summer weights | capacitor ratios read from the netlist in force, integ1 extracted |
 | each OTA's DC gain and its fall over the output swing | `benches/model_gain.sp`, AC gain at thirteen output levels |
-| sampled error of Cs1 after each DAC level | `benches/model_sampling.sp`, 13 inputs from -vfs to +vfs after each level, a cubic in x for each level |
-| settling and slew of integ1 | `benches/model_step.sp`, a clock that takes v1 to 0, then 24 steps of both signs from 0 and from both ends of the swing, a cubic in the step of the charge that Cs1 sampled |
-| OTA noise | the noise bench's in-band average, with its white density folded from the p2 noise bandwidth |
+| sampled error e of Cs1 after each DAC level | `benches/model_sampling.sp`, 13 inputs from -vfs to +vfs after each level, a cubic in x for each level |
+| transfer T of p2 (offset, DAC level term, settling, bend and slew) | `benches/model_step.sp`, a clock that takes v1 to 0, then 24 steps of both signs from 0 and from both ends of the swing, fitted against the step of the charge that Cs1 sampled |
+| OTA noise | the noise bench's in-band average at the virtual grounds, with its white density folded from the p2 noise bandwidth at the Cs1 top plates |
 | kT/C | 4kT/Cs1 at the corner's temperature, Cs1 scaled by a unit capacitor simulated at the corner |
 | comparator offset and hysteresis | `benches/quantizer.sp`, a staircase at the summer's input through the real summer, comparator and clock generator |
-| supply power, for the figure of merit | `benches/model_power.sp`, 24 clocks of the whole modulator |
+| supply power, for the figure of merit | `benches/model_power.sp`, 24 clocks of the whole modulator at the -6 dBFS level (vfs/2) |
 
 Both integ1 decks run `benches/integ1_loop.inc`, in which integ1 is
 clocked by the real clock generator and loaded by integ2 and a summer as in
@@ -182,15 +193,40 @@ and reads every figure at the fall of p1e.
 The model then runs 65,536 clocks with a -6 dBFS coherent sine at 7 cycles
 (1.09 kHz in the audio mode, 273 Hz in the listening mode), and
 `scripts/sndr.tcl` measures the SNDR in band through a 4-term
-Blackman-Harris window. The bench prints the in-band power of each
+Blackman-Harris window. The in-band noise of a single-bit loop moves by 1
+to 2 dB with its start, so the SNDR is the power mean of eight runs with
+seeds 1 to 8 and start phases spread over half a period, printed with the
+lowest run and the spread. The bench prints the in-band power of each
 contribution apart. The two noise terms are their variance over the band,
-and each other term is the difference between a run with that effect alone
-and a run with the capacitor ratios alone, so it carries the run-to-run
-spread of the loop's own pattern, about 1e-11 V^2, and may read below zero.
+and quantization is the loop with its capacitor ratios alone. Each other
+term is the mean difference, run for run with the same seeds and phases,
+between the loop with that effect and a base with a dither of 0.3 V rms at
+the comparator input, printed with the standard error of that mean. A term
+within its error of zero shows no measurable effect, and can read slightly
+below zero (design note 1.56).
+
+### Agreement with the transistors
+
 The agreement bench (`scripts/agree.tcl`) runs the dc deck and the model
-with the parameters that move a DC mean (ratios, gains, offset and
-hysteresis) and prints the difference of the two means over clocks 33 to
-288.
+with every loop parameter of the model bench but the noise, and prints
+the difference of the two bitstream means over clocks 33 to 288. Because a
+half-scale mean is 0.5 for almost any coefficients, it also replays the
+model one clock at a time. At each clock n the model starts from the
+transistors' v1 and v2 read at the fall of p1e, takes the bit that the
+transistors decided there, and its v1 and v2 after the clock are held to
+the transistors' at clock n + 1. The row `agree_step` holds the rms of the
+v1 residual about its mean over clocks 33 to 287. The mean is a constant
+charge each clock, an offset outside the band, and v2's residual reaches
+the input through a first-order difference, so both are only printed.
+
+The limit of `agree_step` is the residual that would move sndr_audio by
+1 dB at its limit. At 86 dB the in-band noise beside a -6 dBFS sine
+(0.18 V^2) is 4.52e-10 V^2, and 1 dB less SNDR is 1.17e-10 V^2 more. A
+residual r in the v1 update acts as an input error r/b1. Spread white to
+half the clock rate, it puts (r/b1)^2/OSR in the band, so r = b1
+sqrt(1.17e-10 OSR) = 0.5 sqrt(1.17e-10 x 256) = 87 uV rms. The listening
+mode's 80 dB row and OSR of 320 would allow 193 uV, and the row holds both
+modes to 87 uV.
 
 ## 4. Layout of the first integrator
 
