@@ -23,9 +23,13 @@ echo "t1 $&t1 tclk $&tclk vdd $&vsup first 33 last 288" > dc_timing.txt
 
 * integrator states at the fall of p1e, where integ2 and the summer stop
 * sampling them, for the agreement bench
+* Each state is read where p1e starts to fall (90 % of the supply), because
+* the top-plate switches kick v1 by several mV a ns once they open. The
+* states are found at the crossing itself, because a measured time keeps
+* only seven digits (0.1 ns after 100 us).
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
-let half = vsup / 2
+let opening = 0.9 * vsup
 let falls = vector(clocks) * 0
 let states1 = vector(clocks) * 0
 let states2 = vector(clocks) * 0
@@ -35,13 +39,13 @@ while clock <= clocks
   let fall = -1
   let state1 = 1e30
   let state2 = 1e30
-  meas tran fall when v(xdut.p1e)=$&half fall=1 td=$&from > /dev/null
+  meas tran fall when v(xdut.p1e)=$&opening fall=1 td=$&from > /dev/null
   if fall < from
     echo "clock $&clock: no fall of p1e"
     quit 1
   end
-  meas tran state1 find v1 at=$&fall > /dev/null
-  meas tran state2 find v2 at=$&fall > /dev/null
+  meas tran state1 find v1 when v(xdut.p1e)=$&opening fall=1 td=$&from > /dev/null
+  meas tran state2 find v2 when v(xdut.p1e)=$&opening fall=1 td=$&from > /dev/null
   if state1 > 1e29
     echo "clock $&clock: no v1 at the fall of p1e"
     quit 1

@@ -23,6 +23,10 @@ let across = v($bottomp) - v($topp) - v($bottomn) + v($topn)
 let v1 = v(v1p) - v(v1n)
 let half = vsup / 2
 
+* Samples are read where p1e starts to fall (90 % of the supply), before
+* the top-plate switches open and kick v1 by several mV a ns.
+let opening = 0.9 * vsup
+
 * samples at each fall of p1e
 let count = clocks + 1
 let falls = vector(count)
@@ -33,7 +37,7 @@ let k = 0
 while k < count
   let from = t1 + (k + 0.25) * tclk
   let edge = 1e30
-  meas tran edge when v(p1e)=$&half fall=1 td=$&from > /dev/null
+  meas tran edge when v(p1e)=$&opening fall=1 td=$&from > /dev/null
   if edge gt 1e29
     echo "no fall of p1e after $&from s"
     quit 1
@@ -41,9 +45,9 @@ while k < count
   let input = 1e30
   let cap = 1e30
   let output = 1e30
-  meas tran input find x at=$&edge > /dev/null
-  meas tran cap find across at=$&edge > /dev/null
-  meas tran output find v1 at=$&edge > /dev/null
+  meas tran input find x when v(p1e)=$&opening fall=1 td=$&from > /dev/null
+  meas tran cap find across when v(p1e)=$&opening fall=1 td=$&from > /dev/null
+  meas tran output find v1 when v(p1e)=$&opening fall=1 td=$&from > /dev/null
   if input gt 1e29 or cap gt 1e29 or output gt 1e29
     echo "no sample at the fall of p1e at $&edge s"
     quit 1

@@ -796,3 +796,18 @@ prints six significant digits, so v1 near 0.8 V came out to 1 uV where the
 one-step residual is tens of microvolts. The states are now kept in
 vectors and written by wrdata, whose values carry the seven digits of the
 measure results.
+
+1.58 States read inside the kick of the top-plate switches
+----------------------------------------------------------
+
+The agreement bench at the fast corner in the listening mode read a
+one-step residual of 135 uV rms against 87, where the clocks before clock
+225 gave about 40 uV. Each large residual came as a pair of opposite sign
+in two clocks, so a single reading of v1 was off by about 0.6 mV, not the
+charge moved. The states were read at the time that a measure found for
+the fall of p1e through half the supply. Once the top-plate switches open,
+v1 moves by about 4 mV a ns, and a measured time keeps seven digits, which
+is 0.1 ns after 100 us. The dc bench and the loop decks of the model now
+read every state where p1e starts to fall (90 % of the supply), where v1
+moves by less than 10 uV in 0.1 ns, and find the value at that crossing
+directly rather than at a measured time.
