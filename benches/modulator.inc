@@ -8,13 +8,11 @@
 .include spice/shavix.spice
 
 * solver
-* reltol = 1e-3 takes less than half the CPU time of the 1e-4 that the
-* small-signal benches use, and 2e-3 stops listening-mode runs. trtol = 2
-* keeps the time step short where a clock generator stage crosses a gate
-* threshold, because a Newton failure there can stop the run. The step is
-* held to a 25th of the audio clock in both modes, because the listening
-* mode's quiet periods otherwise let it grow to 15 ns ahead of a clock edge.
-.options method=trap reltol=1e-3 trtol=2 klu
+* These .options follow the configuration's own (gear, reltol = 1e-4) in the
+* deck and replace them. reltol = 1e-3 takes less than half the CPU time of
+* 1e-4, and 2e-3 stops listening-mode runs. trtol is ngspice's default. The
+* step is held to 7.8125 ns (the audio clock period over 12.5) in both modes.
+.options method=trap reltol=1e-3 klu
 
 * timing
 .param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}
@@ -22,7 +20,7 @@
 .param tramp  = 1u
 .param t1     = {tramp + 0.2u}
 .param tstop  = {t1 + (clocks + 0.3) * tclk}
-.param tmax   = {1 / (10.24meg * 25)}
+.param tmax   = {1 / (10.24meg * 12.5)}
 .csparam tclk  = {tclk}
 .csparam t1    = {t1}
 .csparam tstop = {tstop}
