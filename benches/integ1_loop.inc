@@ -7,9 +7,7 @@
 
 .include spice/integ2.spice
 
-* ------------------------------------------------------------------ solver ---
-* Same settings as the whole-modulator benches.
-.options method=trap reltol=1e-3 trtol=2 klu
+.include benches/transient.inc
 
 * ------------------------------------------------------------------ timing ---
 * Clock k rises at t1 + (k - 1) tclk. The run ends after the fall of p1e in
@@ -19,7 +17,6 @@
 .param tramp   = 1u
 .param t1      = {tramp + 0.2u}
 .param tstop   = {t1 + (clocks + 0.75) * tclk}
-.param tmax    = {1 / (10.24meg * 25)}
 .param control = 0.1
 .csparam tclk   = {tclk}
 .csparam t1     = {t1}

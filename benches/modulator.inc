@@ -7,12 +7,7 @@
 .include spice/integ2.spice
 .include spice/shavix.spice
 
-* solver
-* These .options follow the configuration's own (gear, reltol = 1e-4) in the
-* deck and replace them. reltol = 1e-3 takes less than half the CPU time of
-* 1e-4, and 2e-3 stops listening-mode runs. trtol is ngspice's default. The
-* step is held to 7.8125 ns (the audio clock period over 12.5) in both modes.
-.options method=trap reltol=1e-3 klu
+.include benches/transient.inc
 
 * timing
 .param fclk   = {speed > 0.5 ? 10.24meg : 2.56meg}
@@ -20,7 +15,6 @@
 .param tramp  = 1u
 .param t1     = {tramp + 0.2u}
 .param tstop  = {t1 + (clocks + 0.3) * tclk}
-.param tmax   = {1 / (10.24meg * 12.5)}
 .csparam tclk  = {tclk}
 .csparam t1    = {t1}
 .csparam tstop = {tstop}
