@@ -811,3 +811,153 @@ is 0.1 ns after 100 us. The dc bench and the loop decks of the model now
 read every state where p1e starts to fall (90 % of the supply), where v1
 moves by less than 10 uV in 0.1 ns, and find the value at that crossing
 directly rather than at a measured time.
+
+1.59 Phase drivers on a single slow ramp
+----------------------------------------
+
+The first redesign of the clock generator delayed each phase with one weak
+inverter into a MIM capacitor (a ramp of about 3 ns at tt) and let that
+node drive the NOR gates of the early-phase drivers directly. Copies of the
+dc deck of 24 clocks at ngspice's default trtol and a 7.8125 ns step limit
+stopped after 1 to 15 clocks at tt, slow, ss 3.0 V 85 C and fast. At each
+stop the step had grown to 0.5 to 0.7 ns along the ramp, and the driver,
+platch, the comparator and the next delay stage all switched within one
+step. A heavier gate after a slow ramp does not help, because the step
+control of ngspice does not shrink the step on a straight ramp; the gate
+switches inside a step of about half the ramp's length whatever its load.
+The delays were rebuilt as in notes 1.60 to 1.62.
+
+1.60 Comparator reset inside a long time step
+---------------------------------------------
+
+platch fell one inverter after p1e rose at the end of the gap, so the
+StrongARM was reset inside the same long step. In a deck of the clock
+generator and the comparator alone, with the modulator's phase-line loads,
+the comparator input changed every clock (0.5 to 300 mV) and both clock
+edges moved at random by up to 2 ns, the first clock generator stopped in
+6 of 9 runs of 150 clocks, each time as the comparator was reset. The same
+runs without the comparator finished. platch now falls through a 0.5/2 um
+NMOS into 20 fF, over about 1 ns, and still rises through a 4 um PMOS as
+p1e falls. With that change alone the first clock generator finished 7 of
+8 such runs.
+
+1.61 Stack order at a slow input
+--------------------------------
+
+A slow MIM node driving the transistor next to the output of a NAND gate,
+followed by a line driver, a NOR gate and a second driver, stopped in 4 of
+6 runs of 200 jittered clocks at a 7.8125 ns step limit. With the slow
+input on the transistor at the foot of the stack, or with 5 fF on the stack
+node, all 6 runs finished, and a chain of inverters alone finished as
+well. In the clock generator every request and driver gate takes its slow
+input at the foot of the NMOS stack, and each stack node carries a 5 fF
+estimate.
+
+1.62 One long ramp for each gap
+-------------------------------
+
+With one weak stage for each gap, the last ramp before the next phase
+starts is 3 to 5 ns long, the step reaches 0.5 to 0.7 ns on it, and the
+start of p2, with the drivers, p2d, the DAC gating and the next delay
+stage, falls into one or two steps. That version stopped in 3 of 9 runs of
+the deck of note 1.60. Each gap is now two stages, a weak pull-down into
+140 fF and a weak pull-up into 140 fF, so the last ramp is about half as
+long. Those versions stopped in 0 to 7 of 12 runs, and the spread between
+versions that differ only in sizes is as wide as the difference between
+designs, so the number of stops is a statistic and not a property that one
+run shows.
+
+1.63 Comparator decision inside a long time step
+------------------------------------------------
+
+The StrongARM regenerates with a time constant of about 35 ps at tt. At the
+default trtol the step during a decision is 45 to 115 ps (median 50 to
+75 ps at tt, slow and ss 3.0 V 85 C), with the first and the new clock
+generator alike, because its 2 fF nodes hold less charge than chgtol and
+the truncation-error control does not see the regeneration until it is
+nearly over. A 288-clock tt copy stopped at clock 166 as the latch
+regenerated from an input of a few mV. chgtol = 1e-15 held the step down
+but took 38 % more Newton iterations (1e-16: 81 %). Not mended: the step
+during a decision is set by the comparator's own nodes, not by its clock.
+
+1.64 Whole-modulator runs that stop at ngspice's default trtol
+--------------------------------------------------------------
+
+The harness now runs the default trtol with a 7.8125 ns step limit in both
+modes, and the clock generator of notes 1.59 to 1.62. A sign-off run's deck
+holds the configuration's options (gear, reltol = 1e-4) first and the
+harness's own after them, and the log of a copy of that deck shows
+trapezoidal integration, reltol = 1e-3 and trtol = 7 in force. Each
+run still stops with "timestep too small" at node vdd after the Newton
+failure of note 1.27, at the places of notes 1.62 and 1.63, in quiet parts
+of the listening mode at the first step after a rising clock edge, and in
+the first clock after the supply ramp. The nominal dc runs at three step
+limits stopped at the times below (µs after the start of the ramp); a
+finished run shows its wall time with three runs on eight shared cores.
+
+==========================  ================  ================  ================
+dc run                      7.8125 ns         3.90625 ns        1.953125 ns
+==========================  ================  ================  ================
+tt, audio                   finished, 214 s   not run           not run
+slow, audio                 4.62              7.60              14.54
+ss 3.0 V 85 C, audio        1.21              finished, 279 s   finished, 268 s
+fast, audio                 2.08              1.30              finished, 251 s
+tt, listening               23.28             finished, 296 s   finished, 368 s
+slow, listening             89.49             finished, 337 s   33.63
+ss 3.0 V 85 C, listening    2.38              73.28             finished, 384 s
+fast, listening             33.23             34.21             finished, 386 s
+==========================  ================  ================  ================
+
+The slow corner in the audio mode stops at every one of the three, and no
+step limit finishes every case, because each limit moves the trajectory
+onto or away from a failure. At 7.8125 ns, 11 of the 18 mismatch samples
+of dc_tracking finished (mean errors 0 to 0.0078): tt audio sample 1
+stopped at 9.85 µs, slow audio samples 2 and 3 at 18.44 and 21.32 µs, fast
+audio sample 3 at 2.57 µs, slow listening samples 2 and 3 at 8.82 and
+82.85 µs, and fast listening sample 3 at 11.36 µs. The start-up bench
+repeats the dc deck's first 64 clocks, so it stops where the dc run does
+and finished 3 of 8 runs (tt audio and slow listening after 10 clocks,
+fast listening after 9).
+
+Twelve 96-clock copies at the four corners with mismatch draws give the
+rate. The first clock generator stopped in 7 of 12, the present one in 2
+of 12 at 7.8125 ns and 3 of 12 at 3.90625 ns, and the present one at
+trtol = 2 finished all 12, at 1,300 to 1,380 Newton iterations a clock
+against 770 to 970 at the default trtol. Not mended: the failure is the
+OSDI retry of note 1.27, and with the default trtol every run of CI is not
+seen to finish.
+
+1.65 CPU time of the whole-modulator runs
+-----------------------------------------
+
+The clock generator holds 46 transistors in place of 70, so the modulator
+holds 199. A 24-clock copy of the tt dc deck in the audio mode (rusage at
+the end, outside the judged deck) took 20,141 Newton iterations, 3,500
+accepted and 1,101 rejected time points and 18.1 s of CPU, against 29,027,
+4,992, 1,710 and 29.7 s for the first clock generator with the same
+options. In the listening mode it took 22,186, 4,331, 1,076 and 20.5 s.
+The full tt audio run took 222,638 iterations (773 a clock), 135 accepted
+and 44 rejected points a clock, and 260 s of CPU with two other runs and
+other work on the machine, where the same deck in the sign-off run took
+214 s of wall time. CPU time a Newton iteration moved between 0.86 and
+1.17 ms with the load of the shared cores. The runs of note 1.64 give the
+rest:
+
+=========================  =========  ===============  ==================
+Run, 288 clocks            Mode       Time             Iterations a clock
+=========================  =========  ===============  ==================
+tt, nominal                audio      214 to 260 s     773
+tt, samples 2 and 3        audio      241, 247 s
+slow, sample 1             audio      259 s
+fast, samples 1 and 2      audio      225, 230 s
+tt, samples 1 to 3         listening  249 to 274 s
+slow, sample 1             listening  288 s
+fast, samples 1 and 2      listening  224, 236 s
+=========================  =========  ===============  ==================
+
+The 96-clock copies of note 1.64 took 60 to 80 s of CPU (770 to 970
+iterations and 132 to 176 accepted points a clock), so a run of 288 clocks
+costs 180 s (fast, audio) to 240 s (slow, listening) on a lightly loaded
+core. The power at tt is 4.42 mW in the audio mode and 1.13 to 1.17 mW in
+the listening mode (samples), against 4.74 and 1.24 mW with the first
+clock generator.
