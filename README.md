@@ -277,7 +277,7 @@ that ends in SIGNOFF OPEN has every failure on the list in
 Three commands cover normal use:
 
     make layout  # integ1's GDS and extracted netlist in build/layout
-    make dc      # main job: the modulator at tt with a half-scale DC input, in each mode
+    make dc      # main job: the modulator at tt with a half-scale DC input, in each mode (builds the layout first)
     make test    # netlists, layout, model lint, measurement tests, signoff run on every configuration, pending list
 
 `make test` ends with the pending list and then repeats signoff's FAIL,
@@ -287,13 +287,16 @@ ERROR, fail and verdict lines, so that the tail of a log names what failed.
 crossing corners of `signoff/crossings/crossings.toml` and writes their
 output to `runs/` (`CROSSING_BENCHES` and `CROSSING_OUT` choose the
 benches and the name of the files).
+`make slow-hot` runs the 288-clock dc bench with its three mismatch
+samples and the agreement bench at slow_hot, outside CI, into `runs/`.
 `make datasheet` runs the model bench at tt in each mode, sweeps the
 model's input level with the parameters of those runs into `runs/`, and
 draws the datasheet's plots in `doc/` with `scripts/datasheet.gp`.
 `make characteristics RUN="..."` writes the datasheet's table of
 electrical characteristics, `doc/characteristics.rst`, from the values of
 the last `signoff run` in `build/`. CI runs `.ci/run`, which installs
-make, tcl, tcllib, iverilog, verilator and patch and calls `make test`.
+make, g++ (for the Verilator build of the model), tcl, tcllib, iverilog,
+verilator and patch and calls `make test`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -304,11 +307,14 @@ integ1 and its leaves (ota1, sccmfb, tgate, nswitch, nswitch8) hold no ideal
 capacitors, because the kit's LVS refuses them. The wire estimates of the
 shared leaves are held by integ2, the summer and the comparator bench.
 
-The whole-modulator benches (dc, startup, referral) share
-`benches/modulator.inc` and `benches/modulator.ctl`. They run trapezoidal
-integration at reltol = 1e-3 and trtol = 2 with KLU and a 3.9 ns step limit.
-A looser step control lets ngspice stop with "timestep too small" after a
-failed Newton iteration (design notes 1.27 to 1.29).
+The whole-modulator benches (dc, startup, referral, the model's power deck)
+share `benches/modulator.inc` and `benches/modulator.ctl`, and the model's
+sampling and step decks run `benches/integ1_loop.inc`. Both take their
+solver from `benches/transient.inc`: trapezoidal integration at reltol =
+1e-3 and trtol = 2 with KLU and a 3.90625 ns step limit in both modes.
+ngspice's default trtol, and trtol = 2 with a 7.8125 ns limit, let runs
+stop with "timestep too small" after a failed Newton iteration (design
+notes 1.27 and 1.64).
 
 ## 6. Bench CPU times
 
