@@ -142,7 +142,7 @@ in the table below.
 | tgate, nswitch, nswitch8 | xschem | transmission-gate switch, 4 um and 8 um NMOS switches |
 | summer | xschem | capacitive feedforward summer, 100 fF units, weights 1 : 4 : 4, plates reset to vcm by NMOS on p2d |
 | comparator | xschem | StrongARM latch, DAC gating from the regenerated outputs, default bit on p2d, NOR latch and dout buffer |
-| clkgen | xschem | non-overlapping two-phase generator with early phases and p2d; each delay is a chain of three equal inverters into MIM capacitors |
+| clkgen | xschem | non-overlapping two-phase generator, 46 transistors; each early and main phase rise together from the request, the main phase falls a lead later, each gap is two short ramps, platch falls over about 1 ns, p2d rises a fixed delay after p2 and falls with p2e |
 | integ1 | SPICE, Magic | ota1, sccmfb, switches, Cs1 = 3 pF and Ci1 = 6 pF a side; drawn, and simulated from its extraction |
 | integ2 | SPICE | ota2, sccmfb, switches, Cs2 = 0.5 pF and Ci2 = 1 pF a side |
 | shavix | SPICE | the modulator top |
