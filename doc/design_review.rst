@@ -527,8 +527,15 @@ that holds them.
      - A 288-clock run cost 12 to 14 CPU minutes at trtol = 2, and CI about
        350 CPU minutes.
      - serious
-     - See the transient section of the README.
-     - README CPU tables; ``transient_cost`` and ``ci_time``.
+     - The clock generator was redrawn with sharp internal edges, its early
+       and main phases rising together and 46 transistors in place of 70
+       (design notes 1.59 to 1.63). ngspice's default trtol still stopped
+       most corners at every step limit tried, and trtol = 2 with 7.8125 ns
+       stopped the fast corner (design note 1.64), so the harness keeps
+       trtol = 2 and 3.90625 ns, where a run costs less than before but
+       more than the 4 CPU minutes planned.
+     - README CPU table; ``transient_cost`` and ``ci_time`` in
+       ``signoff/pending``.
    * - P1
      - A reference source resistance R puts an x^2 term on the DAC level,
        -87.5 dBc at 20 ohms and slow_hot, with no model term.
