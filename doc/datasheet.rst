@@ -88,9 +88,11 @@ The top cell ``shavix`` has the pins listed below.
 3. Operating conditions
 =======================
 
-The design is verified over the conditions below. The three corners of the
-specification are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
-passives) and fast (ff, 3.6 V, 85 C, bcs passives).
+The figures of this datasheet hold over the conditions below, except that
+the audio-mode SNDR fails at ss, 3.0 V, 85 C (section 8). The three corners
+of the specification are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
+passives) and fast (ff, 3.6 V, 85 C, bcs passives), and the sign-off adds
+slow_hot (ss, 3.0 V, 85 C, wcs passives) for the rows that bind on speed.
 
 .. list-table::
    :header-rows: 1
@@ -141,11 +143,24 @@ passives) and fast (ff, 3.6 V, 85 C, bcs passives).
      - 200
      -
      - ohm
+   * - Source impedance of refp and of refn, not decoupled
+     -
+     - 20
+     -
+     - ohm
+   * - Source impedance of vcm
+     -
+     - 20
+     -
+     - ohm
    * - Load on dout
      -
      - 100
      -
      - fF
+
+The SNDR figures hold with these reference and vcm sources, and a decoupled
+reference is not characterized.
 
 4. Electrical characteristics
 =============================
@@ -287,29 +302,24 @@ with a dummy at each end.
 8. Limitations
 ==============
 
-The items below are open and are listed in ``signoff/pending`` with their
-figures.
+The items below are open. Each unmet figure among them is listed in
+``signoff/pending``.
 
-- The first integrator's input-referred noise reads 21.4 nV/rtHz at the
-  fast corner against 20 nV/rtHz (18.2 at tt, 16.5 at slow), and above
-  20 nV/rtHz at ss and ff at 3.0 V and 85 C. It is dominated by the input
-  pair's 1/f noise, and chopping of the first OTA is the remedy. The model
-  carries the measured noise, and its SNDR rows are met with it.
-- The noise figure refers every OTA1 noise source to its input gates,
-  although a drain current reaches the modulator input with less gain in
-  the clocked integrator. A clocked referral of such a current is not
-  built.
-- At ss, 3.0 V and 85 C, a crossing of the operating ranges outside the
-  specification's three corners, the model reads 80.2 dB SNDR in the
-  audio mode against 86 dB, because the first integrator settles with a
-  6.9 ns time constant there (model bench at the crossings, outside CI,
-  runs/crossing_model_ss_hot.txt; design note 1.49). The listening mode
-  reads 96.0 dB at the same crossing.
-- At two other crossings the model bench's short power transient stopped
-  in ngspice, so those runs gave no SNDR (design note 1.50).
+- The audio-mode SNDR fails at ss, 3.0 V, 85 C (slow_hot), where the model
+  reads about 62 dB against 86 dB, the figure kept in ``signoff/pending``
+  (model, extracted integ1). In the window that the clock generator leaves,
+  Cs1 samples x through the 200 ohm source, the input transmission gate
+  and the 4 um top-plate switch with an error of up to 86 mV after the
+  opposite DAC level, and a full DAC step settles to 99.3 %.
+- The first integrator's input noise is left out of the table in section
+  4, because that table's run referred it at OTA1's gates. Referred at the
+  virtual grounds, its .noise estimate reads 10.9 to 14.5 nV/rtHz against
+  20 nV/rtHz at the six crossings of the operating ranges, 11.8 at the slow
+  corner and 14.5 at ss, 3.0 V, 85 C (noise bench outside CI, extracted
+  integ1, ``runs/crossing_noise_*.txt``).
 - No bench reaches the comparator's default bit at p2d.
-- A 288-clock transient of the whole modulator takes 12 to 14 CPU minutes,
-  twice the plan, so CI runs longer than its aim.
+- A 288-clock transient of the whole modulator takes about 6 to 7 CPU
+  minutes, more than the 4 planned, so CI runs longer than its aim.
 - The mismatch runs draw three samples at each corner, and the model rows
   are judged at the nominal corners only. The comparator's offset under
   mismatch lies outside the staircase of the quantizer bench, which is

@@ -289,9 +289,9 @@ The findings and what was done about each are listed below.
        short of 45 V/us; the step of 0.45 V a side slews in about 10 ns of
        the 36 ns left of p2 at ss, 3.0 V, 85 C. At the specification's
        corners the largest DAC step is within 1.1 mV of its final value
-       40 ns into p2, but at the crossing ss, 3.0 V, 85 C, outside CI, integ1 settles with a 6.9 ns
-       time constant and the model reads 80.2 dB (design note 1.49, listed
-       as crossing_settling_hot). The model bench takes five DAC steps of integ1
+       40 ns into p2, but at ss, 3.0 V, 85 C (slow_hot) integ1 settles
+       with a 6.9 ns time constant (design note 1.49), and sndr_audio is
+       unmet there (case C1). The model bench takes five DAC steps of integ1
        at the corner and carries their shortfall into the loop as a gain and
        a cubic term, and prints the in-band share as ``settling_v2``.
      - ``ota1`` bench, ``slew_vus`` and ``step_error_pct``; model bench,
