@@ -89,10 +89,11 @@ The top cell ``shavix`` has the pins listed below.
 =======================
 
 The figures of this datasheet hold over the conditions below, except that
-the audio-mode SNDR fails at ss, 3.0 V, 85 C (section 8). The three corners
-of the specification are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
-passives) and fast (ff, 3.6 V, 85 C, bcs passives), and the sign-off adds
-slow_hot (ss, 3.0 V, 85 C, wcs passives) for the rows that bind on speed.
+the audio-mode SNDR fails at the slow corner and at ss, 3.0 V, 85 C
+(section 8). The three corners of the specification are tt (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C,
+bcs passives), and the sign-off adds slow_hot (ss, 3.0 V, 85 C, wcs
+passives) for the rows that bind on speed.
 
 .. list-table::
    :header-rows: 1
@@ -178,12 +179,13 @@ corner.
 
 .. include:: characteristics.rst
 
-The model bench also printed the figures below in that run, one value
-for each corner in the order tt, slow and fast. Each contribution is its
-in-band power at -6 dBFS. The kT/C and OTA terms are the variances of the
-model's noise sources over the band. The settling and leakage terms are
-differences between two runs of the model and carry a spread of about
-1e-11 V^2, so values below that are not significant and may read negative.
+The model bench printed the figures below in the CI run on 20f6835, before
+the model had its sampling deck, one value for each corner in the order tt,
+slow and fast. Each contribution is its in-band power at -6 dBFS. The kT/C
+and OTA terms are the variances of the model's noise sources over the band.
+The settling and leakage terms are differences between two runs of the
+model and carry a spread of about 1e-11 V^2, so values below that are not
+significant and may read negative.
 
 .. list-table::
    :header-rows: 1
@@ -305,18 +307,14 @@ with a dummy at each end.
 The items below are open. Each unmet figure among them is listed in
 ``signoff/pending``.
 
-- The audio-mode SNDR fails at ss, 3.0 V, 85 C (slow_hot), where the model
-  reads about 62 dB against 86 dB, the figure kept in ``signoff/pending``
-  (model, extracted integ1). In the window that the clock generator leaves,
-  Cs1 samples x through the 200 ohm source, the input transmission gate
-  and the 4 um top-plate switch with an error of up to 86 mV after the
-  opposite DAC level, and a full DAC step settles to 99.3 %.
-- The first integrator's input noise is left out of the table in section
-  4, because that table's run referred it at OTA1's gates. Referred at the
-  virtual grounds, its .noise estimate reads 10.9 to 14.5 nV/rtHz against
-  20 nV/rtHz at the six crossings of the operating ranges, 11.8 at the slow
-  corner and 14.5 at ss, 3.0 V, 85 C (noise bench outside CI, extracted
-  integ1, ``runs/crossing_noise_*.txt``).
+- The audio-mode SNDR fails at the slow corner, where the model reads
+  79.0 dB against 86 dB, and at ss, 3.0 V, 85 C (slow_hot), where it reads
+  64.2 dB (model, extracted integ1, CI run on 0c2fd01). Cs1 samples x
+  through the 200 ohm source, the input transmission gate and the 4 um
+  top-plate switch, which do not settle in the window that the clock
+  generator leaves. A full-scale x after the opposite DAC level is sampled
+  with an error of 12.6 mV at the slow corner and 65.2 mV at slow_hot, and
+  at slow_hot a full DAC step settles to 99.6 %.
 - No bench reaches the comparator's default bit at p2d.
 - A 288-clock transient of the whole modulator takes about 6 to 7 CPU
   minutes, more than the 4 planned, so CI runs longer than its aim.

@@ -456,9 +456,10 @@ that holds them.
        model bench's sampling deck runs integ1 from the real clock
        generator and the comparator-gated DAC, steps x over +-vfs after
        each DAC level, and the model adds the fitted error of each clock.
-       The switches are not resized yet, so sndr_audio misses at slow_hot.
+       The switches are not resized yet, so sndr_audio misses at slow and
+       slow_hot.
      - Sampling deck in the ``model`` bench at every corner;
-       ``sndr_audio`` at slow_hot, in ``signoff/pending``.
+       ``sndr_audio`` at slow and slow_hot, in ``signoff/pending``.
    * - C2
      - A full DAC step falls 5.9 mV short at ss, 3.0 V, 85 C, mostly from
        switch resistance, and the step bench used bench phases with a 3 ns

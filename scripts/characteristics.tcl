@@ -19,6 +19,7 @@ namespace eval characteristics {
         power_audio    1 "Supply power, audio mode"    "reference excluded"            extracted %.2f
         power_listen   0 "Supply power, listening mode" "reference excluded"           extracted %.2f
         startup        "" "Start-up"                   "after the supply ramp"         extracted %.0f
+        noise_integ1   1 "integ1 input noise"          "20 Hz to 20 kHz average, at the virtual grounds" extracted %.1f
         ota1_gain      "" "OTA1 DC gain"               "hold phase, integrator load"   extracted %.1f
         ota1_pm        "" "OTA1 phase margin"          "hold phase"                    extracted %.1f
         ota1_cm_pm     "" "OTA1 common-mode phase margin" "hold phase"                 extracted %.1f

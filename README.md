@@ -26,21 +26,21 @@ The figures below come from one run of `.ci/run` (`make test`) on a clean
 clone of commit 6242b3e with an empty HOME, on 2026-12-23, which took
 3,452 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
 SIGNOFF OPEN for `signoff/shavix.toml`. Its values of both configurations
-are byte for byte those of the CI run on 20f6835, which the datasheet's
-table names. Every figure comes from ngspice except
-those marked model, which come from the loop model with its parameters
-from block decks of the same run and corner (section 3). The
+are byte for byte those of the CI run on 20f6835. Every figure comes from
+ngspice except those marked model, which come from the loop model with its
+parameters from block decks of the same run and corner (section 3). The
 first integrator is simulated from its extracted layout wherever a bench
 holds it (marked extracted below, with every other block from its
 schematic and estimated wire loads); the rows marked schematic hold no
 integ1. Each gives the worst value over the corners run (tt, slow = ss
 3.0 V -20 C, fast = ff 3.6 V 85 C) and both modes unless the row says
-otherwise. Two rows come from other records. The slow_hot figure of
-sndr_audio (ss, 3.0 V, 85 C, a corner of the present sign-off) is the one
-kept in `signoff/pending`, and noise_integ1, referred at the virtual
-grounds, comes from the noise bench at the six crossings outside CI. The
-small-signal and noise figures come from static configurations and are
-estimates for a clocked circuit.
+otherwise. Three rows come from the CI run on 0c2fd01 (`.ci/run` on a
+clean clone with an empty HOME, 3,384 s on eight cores, SIGNOFF OPEN for
+`signoff/shavix.toml`), which adds slow_hot (ss, 3.0 V, 85 C): sndr_audio
+and sndr_audio_stretch, which run the model with its sampling deck, and
+noise_integ1, referred at the virtual grounds. The small-signal and noise
+figures come from static configurations and are estimates for a clocked
+circuit.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -55,13 +55,13 @@ estimates for a clocked circuit.
 | ota2_gain | at least 60 dB | 70.8 dB | slow listening | schematic | met |
 | ota2_pm | at least 60 deg | 96.3 deg | fast listening | schematic | met |
 | ota2_cm_pm | at least 60 deg | 75.5 deg | fast audio | schematic | met |
-| noise_integ1, .noise estimate | at most 20 nV/rtHz | 14.5 nV/rtHz | ss 3.0 V 85 C, six crossings (slow 11.8) | extracted integ1 | met |
+| noise_integ1, .noise estimate | at most 20 nV/rtHz | 14.5 nV/rtHz | slow_hot (tt 12.6, slow 11.8, fast 13.5) | extracted integ1 | met |
 | referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.017 | tt audio | extracted integ1 | met |
 | integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.9024 V | fast audio | extracted integ1 alone | met |
 | integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
-| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | about 62 dB | slow_hot (slow 94.1, tt 95.2) | model, extracted integ1 | unmet at slow_hot, pending |
+| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 64.2 dB | slow_hot (slow 79.0, tt 94.4, fast 95.1) | model, extracted integ1 | unmet at slow and slow_hot, pending |
 | sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 95.7 dB | fast (tt 97.2) | model, extracted integ1 | met |
-| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | about 62 dB | slow_hot (slow 94.1) | model, extracted integ1 | unmet at slow_hot |
+| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 64.2 dB | slow_hot (slow 79.0) | model, extracted integ1 | unmet at slow and slow_hot |
 | agree, model mean minus transistor mean | at most 0.02 | 0 | every corner, both modes | model, extracted integ1 | met |
 | clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | schematic | met |
@@ -82,10 +82,10 @@ fast), OTA1's noise (up to 2.0e-11 V^2 at fast) and, at the slow corner in
 the audio mode, settling and slew (3.0e-11 V^2). Runs of the same code read the model's SNDR within about 0.5 dB of each
 other while the extraction wrote its capacitors in a changing order (design
 notes 1.47 and 1.48); it now writes them in one order. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), lists the figures of that run with
-their minimum, typical and maximum. The planted speed-select fault
-(`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a quarter
-of its bias and turns sndr_audio into a miss (40.7 to 44.6 dB over the
+[doc/datasheet.rst](doc/datasheet.rst), lists the figures of the CI run on
+0c2fd01 with their minimum, typical and maximum. The planted speed-select
+fault (`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a
+quarter of its bias and turns sndr_audio into a miss (40.7 to 44.6 dB over the
 three corners in the same run), and the clock generator fault still
 fails clkgen_gap.
 
@@ -96,17 +96,18 @@ against bcs and ff against wcs passives. Every clock generator, comparator,
 ota1, ota2 and integ1_step row is met there (integ1_step at -0.8965 V at
 ss, 3.0 V, 85 C, the nearest to its limit). The noise bench, run there
 again with its referral at the virtual grounds
-(`runs/crossing_noise_*.txt`), meets noise_integ1 (the row above). In the
-first pass integ1_step had no row in the crossings configuration and so no
-mode, and ngspice stopped on the undefined parameter; the rows were added
-and the bench run again, and both passes are kept in `runs/`. Those
+(`runs/crossing_noise_*.txt`), meets noise_integ1 there with 10.9 to
+14.5 nV/rtHz. In the first pass integ1_step had no row in the crossings
+configuration and so no mode, and ngspice stopped on the undefined
+parameter; the rows were added and the bench run again, and both passes are kept in `runs/`. Those
 crossings runs predate the model. The model bench, whose decks include the
 quantizer's, was run later at the six crossings on its own
-(`runs/crossing_model_*.txt`). At the five crossings other than ss, 3.0 V,
-85 C it read 93.3 to 98.1 dB in both modes, eight of those runs before the
-model had its sampling deck and two with it. ss, 3.0 V, 85 C is the
-sign-off corner slow_hot, where sndr_audio is unmet (the row above). The
-agreement bench was not run at the crossings.
+(`runs/crossing_model_*.txt`). Ten of those runs predate the model's
+sampling deck, whose term now sets the audio-mode SNDR at the slow corner
+(the row above), so they no longer give the SNDR at their crossings. The
+two runs made with it read 95.7 dB (ff, 3.6 V, -20 C, audio) and 96.5 dB
+(ff, 3.0 V, 85 C, listening). The agreement bench was not run at the
+crossings.
 
 ## 2. Ports
 
