@@ -85,9 +85,9 @@ notes 1.47 and 1.48); it now writes them in one order. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), lists the figures of the CI run on
 0c2fd01 with their minimum, typical and maximum. The planted speed-select
 fault (`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a
-quarter of its bias and turns sndr_audio into a miss (40.7 to 44.6 dB over the
-three corners in the same run), and the clock generator fault still
-fails clkgen_gap.
+quarter of its bias and turned sndr_audio into a miss (40.7 to 44.6 dB
+over the three corners in the CI run on 6242b3e), and the clock generator
+fault still fails clkgen_gap.
 
 The block benches were also run outside CI at the crossings of the ranges
 (`make crossings`, figures in `runs/`, with the extracted integ1 of the
@@ -99,15 +99,15 @@ again with its referral at the virtual grounds
 (`runs/crossing_noise_*.txt`), meets noise_integ1 there with 10.9 to
 14.5 nV/rtHz. In the first pass integ1_step had no row in the crossings
 configuration and so no mode, and ngspice stopped on the undefined
-parameter; the rows were added and the bench run again, and both passes are kept in `runs/`. Those
-crossings runs predate the model. The model bench, whose decks include the
-quantizer's, was run later at the six crossings on its own
-(`runs/crossing_model_*.txt`). Ten of those runs predate the model's
-sampling deck, whose term now sets the audio-mode SNDR at the slow corner
-(the row above), so they no longer give the SNDR at their crossings. The
-two runs made with it read 95.7 dB (ff, 3.6 V, -20 C, audio) and 96.5 dB
-(ff, 3.0 V, 85 C, listening). The agreement bench was not run at the
-crossings.
+parameter; the rows were added and the bench run again, and both passes
+are kept in `runs/`. Those crossings runs predate the model. The model
+bench, whose decks include the quantizer's, was run later at the six
+crossings on its own (`runs/crossing_model_*.txt`). Ten of those runs
+predate the model's sampling deck, whose term now sets the audio-mode SNDR
+at the slow corner (the row above), so they no longer give the SNDR at
+their crossings. The two runs made with it read 95.7 dB (ff, 3.6 V, -20 C,
+audio) and 96.5 dB (ff, 3.0 V, 85 C, listening). The agreement bench was
+not run at the crossings.
 
 ## 2. Ports
 
