@@ -961,3 +961,17 @@ costs 180 s (fast, audio) to 240 s (slow, listening) on a lightly loaded
 core. The power at tt is 4.42 mW in the audio mode and 1.13 to 1.17 mW in
 the listening mode (samples), against 4.74 and 1.24 mW with the first
 clock generator.
+
+1.67 Sampled error at the slow corner
+-------------------------------------
+
+The CI runs on 0c2fd01 and e72438a read sndr_audio at 79.0 dB at the slow
+corner (ss, 3.0 V, -20 C), where its pending row had called it met. The
+sampling deck there reads an error of 12.6 mV for a full-scale x sampled
+after the opposite DAC level (1.4 mV at tt, 65.2 mV at slow_hot), and the
+model's sampling term is 2.0e-9 of the 2.3e-9 V^2 in band, while a full DAC
+step settles to 100.1 %. The miss therefore comes from the p1 path alone:
+the 200 ohm source, the input transmission gate and the 4 um top-plate
+switch in the window that the clock generator leaves. Not mended: the
+remedy is the 1 kOhm p1 path of the Shavix architecture, section 4, which
+changes the drawn integ1, and the pending row now names both corners.
