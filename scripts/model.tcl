@@ -482,29 +482,58 @@ proc model::loop_table {path width expected} {
     return $lines
 }
 
-# Sampled error against x after each DAC level, fitted as a cubic
-# Returns SAMPLE_HIGH0..3 and SAMPLE_LOW0..3, the largest error after each
-# level as {x error}, and the rms residual of the fits.
+# Sampled error against x after each DAC level, fitted over the inputs of
+# the model's runs, +-amplitude
 proc model::sampling {path expected} {
-    set lines [loop_table $path 4 $expected]
+    variable amplitude
+    return [sampling_fit [loop_table $path 4 $expected] $amplitude]
+}
+
+# Sampled error against x after each DAC level, each fitted as a cubic
+# over the table's levels out to reach
+# The error after the opposite level grows steeply toward full scale, and
+# a cubic over the whole table misses it where a run's input goes. The fit
+# takes each level within reach and the first level at or beyond it, and
+# never fewer than the four smallest input sizes: seven levels of a table
+# symmetric about zero, three more than the cubic has coefficients.
+# Returns SAMPLE_HIGH0..3 and SAMPLE_LOW0..3, the largest error after each
+# level over the whole table as {x error}, the rms residual of the fits
+# and the largest input size fitted.
+proc model::sampling_fit {lines reach} {
+    set sizes [lsort -real -unique [lmap line $lines {format %.6f [expr {abs([lindex $line 0])}]}]]
+    if {[llength $sizes] < 4} {
+        error "sampling table of [llength $sizes] input sizes: a cubic needs 4 or more"
+    }
+    set bound {}
+    foreach size [lrange $sizes 3 end] {
+        if {$size >= $reach - 1e-6} {
+            set bound $size
+            break
+        }
+    }
+    if {$bound eq ""} {
+        error "sampling table reaches [lindex $sizes end] V, short of the [format %.3g $reach] V of the run"
+    }
+
     set result [dict create]
     set residuals {}
     foreach {level name} {1 HIGH -1 LOW} {
         set xs {}
         set errors {}
+        set worst {0.0 0.0}
         foreach line $lines {
             lassign $line x last sampled error
-            if {$last == $level} {
+            if {$last != $level} continue
+            if {abs($error) >= abs([lindex $worst 1])} {
+                set worst [list $x $error]
+            }
+            if {abs($x) <= $bound + 1e-6} {
                 lappend xs $x
                 lappend errors $error
             }
         }
         set coefficients [fit $xs $errors {0 1 2 3}]
-        set worst {0.0 0.0}
         foreach x $xs error $errors {
-            if {abs($error) >= abs([lindex $worst 1])} {
-                set worst [list $x $error]
-            }
             set polynomial 0.0
             foreach coefficient [lreverse $coefficients] {
                 set polynomial [expr {$polynomial * $x + $coefficient}]
@@ -517,6 +546,7 @@ proc model::sampling {path expected} {
         dict set result worst_[string tolower $name] $worst
     }
     dict set result rms [rms $residuals]
+    dict set result reach $bound
     return $result
 }
 
@@ -629,13 +659,16 @@ proc model::loop_decks {settings b1 vfs gain} {
 
     set clocks [concat [warmup $warm $vfs] [sampling_schedule $b1 $vfs $levels $limit]]
     set table [run_loop_deck $settings $netlist model_sampling $clocks $warm]
-    set sampling [sampling $table [expected $clocks $warm sampling]]
+    set expected [expected $clocks $warm sampling]
+    set sampling [sampling $table $expected]
 
     # Both decks share the warm-up, so the sampling deck's v1 after it sets
-    # the clock that opens the step schedule at v1 = 0.
+    # the clock that opens the step schedule at v1 = 0. That clock's input
+    # lies near full scale, so its sampled error is fitted over the whole
+    # table.
     set path [file join $dir model_sampling_start.txt]
     set start [wave::finite [dict get [wave::timing $path v1] v1] $path]
-    set opening [opening $start $b1 $vfs $sampling]
+    set opening [opening $start $b1 $vfs [sampling_fit [loop_table $table 4 $expected] $vfs]]
     set clocks [concat [warmup $warm $vfs] [list $opening] [step_schedule $vfs $steps]]
     set table [run_loop_deck $settings $netlist model_step $clocks $warm]
     set settling [settling $table [expected $clocks $warm step] $b1 $vfs $gain]
@@ -769,6 +802,7 @@ proc model::parameters {settings} {
         lassign [dict get $sampling worst_$level] x error
         dict set context sampled_error_${level}_mv [format "%+.4f (x = %+.3f V)" [expr {$error * 1e3}] $x]
     }
+    dict set context sampling_fit_inputs_v [format "+-%.3f" [dict get $sampling reach]]
     dict set context sampling_fit_rms_uv [format %.2f [expr {[dict get $sampling rms] * 1e6}]]
     dict set context warmup_v1_mv [format %+.2f [expr {$start * 1e3}]]
     dict set context full_step_settled_pct [join $settled {, }]

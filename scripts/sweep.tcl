@@ -4,9 +4,7 @@
 #
 # tclsh sweep.tcl RUNDIR MODE OUTPUT   (MODE audio or listening)
 
-foreach script {wave.tcl loop.tcl sndr.tcl} {
-    source [file join [file dirname [info script]] $script]
-}
+source [file join [file dirname [info script]] model.tcl]
 
 namespace eval sweep {
     variable clocks 65536
@@ -81,10 +79,36 @@ proc sweep::parameters {dir} {
     return $parameters
 }
 
+# model_sampling.txt of a run folder, the sampling deck's table: x, the DAC
+# level of the clock before, the voltage sampled and its error
+proc sweep::table {dir} {
+    set path [file join $dir model_sampling.txt]
+    set lines [model::rows $path 4]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[lindex $line 1] != 1 && [lindex $line 1] != -1} {
+            error "$path:$number: DAC level [lindex $line 1], expected 1 or -1"
+        }
+    }
+    return $lines
+}
+
 # ------------------------------------------------------------------ sweep ---
-# One model run a level, each in its own folder under work
-proc sweep::run {parameters mode work} {
+# Model values of one level: the run's parameters, the sine, and the
+# sampled error fitted to the table over that level's inputs, as the model
+# bench fits it over those of its -6 dBFS runs
+proc sweep::values {parameters table level} {
     variable clocks
+    variable cycles
+    set size [amplitude $level [dict get $parameters VFS]]
+    return [dict merge $parameters \
+        [dict filter [model::sampling_fit $table $size] key SAMPLE_*] \
+        [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE $size]]
+}
+
+# One model run a level, each in its own folder under work
+proc sweep::run {parameters table mode work} {
     variable cycles
     variable runs
     set band [band $mode]
@@ -92,8 +116,7 @@ proc sweep::run {parameters mode work} {
     set results {}
     foreach level [levels] {
         set dir [file join $work level_$level]
-        set stimulus [dict create CLOCKS $clocks CYCLES $cycles AMPLITUDE [amplitude $level $vfs]]
-        set pooled [loop::pooled $dir [dict merge $parameters $stimulus] [loop::starts $runs] \
+        set pooled [loop::pooled $dir [values $parameters $table $level] [loop::starts $runs] \
             $vfs $cycles $band]
         set sndr [dict get $pooled sndr_db]
         puts [format "%-9s %4d dBFS  SNDR %7.2f dB  peak v1 %.3f V  v2 %.3f V" $mode $level $sndr \
@@ -128,7 +151,8 @@ if {[info exists argv0] && [file tail $argv0] eq "sweep.tcl"} {
     if {[catch {
         sweep::band $mode
         set parameters [sweep::parameters $rundir]
-        set results [sweep::run $parameters $mode [file join $rundir sweep]]
+        set table [sweep::table $rundir]
+        set results [sweep::run $parameters $table $mode [file join $rundir sweep]]
         sweep::write $output $rundir $mode $results
     } result]} {
         puts stderr "sweep: $result"

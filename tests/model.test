@@ -276,6 +276,68 @@ test model-sampling-known "linear and cubic parts after each DAC level" -body {
     list $checks [format "%.1f %.6f" $x $error] [expr {[dict get $result rms] < 1e-12}]
 } -result {{1 1 1 1 1 1 1 1} {1.2 -0.004550} 1}
 
+# A sample that settles a share e(x) short of x, with e rising steeply
+# toward full scale: HIGH(x) = e (vfs - x) and LOW(x) = -e (vfs + x). With
+# the bit before +1 at p = (1 + x/vfs)/2 of the clocks, the static error
+# S = p HIGH + (1 - p) LOW is zero at every x, so the fits must give S
+# within 20 uV over the +-0.6 V of the -6 dBFS sine.
+test model-sampling-steep "steep error toward full scale: static error within 20 uV over +-0.6 V" -body {
+    set lines {}
+    foreach row $sampling_rows {
+        lassign $row x last
+        set share [expr {2e-3 * (1 + 4 * ($x / 1.2) ** 6)}]
+        set error [expr {$share * ($last * 1.2 - $x)}]
+        lappend lines "$x $last [expr {$x + $error}] $error"
+    }
+    set path [write_file [file join $scratch sampling_steep.txt] [join $lines \n]\n]
+    set result [model::sampling $path $sampling_rows]
+    set high [lmap power {0 1 2 3} {dict get $result SAMPLE_HIGH$power}]
+    set low [lmap power {0 1 2 3} {dict get $result SAMPLE_LOW$power}]
+    set worst 0.0
+    for {set step -60} {$step <= 60} {incr step} {
+        set x [expr {$step / 100.0}]
+        set p [expr {(1 + $x / 1.2) / 2}]
+        set static [expr {$p * [polynomial $high $x] + (1 - $p) * [polynomial $low $x]}]
+        set worst [expr {max($worst, abs($static))}]
+    }
+    expr {$worst <= 20e-6 ? "within" : [format "%.1f uV" [expr {$worst * 1e6}]]}
+} -result within
+
+# The table of model-sampling-known with 1 mV more after either level
+# wherever |x| passes 0.7 V
+proc sampling_bent {} {
+    set lines {}
+    foreach line [split [string trim [sampling_lines $::sampling_rows $::sampling_high $::sampling_low]] \n] {
+        lassign $line x last sampled error
+        set extra [expr {abs($x) > 0.7 ? 1e-3 : 0.0}]
+        lappend lines [list $x $last [expr {$sampled + $extra}] [expr {$error + $extra}]]
+    }
+    return $lines
+}
+
+test model-sampling-reach "levels fitted: the first at or beyond the reach, seven at least" -body {
+    lmap reach {0.01 0.6 0.675 1.2} {dict get [model::sampling_fit [sampling_bent] $reach] reach}
+} -result {0.600000 0.600000 0.800000 1.200000}
+
+test model-sampling-outside "levels beyond the reach leave the fit alone, not the worst errors" -body {
+    set results {}
+    foreach reach {0.6 1.2} {
+        set result [model::sampling_fit [sampling_bent] $reach]
+        set exact 1
+        foreach power {0 1 2 3} {
+            set exact [expr {$exact && [near [dict get $result SAMPLE_HIGH$power] [lindex $::sampling_high $power] 1e-9]
+                && [near [dict get $result SAMPLE_LOW$power] [lindex $::sampling_low $power] 1e-9]}]
+        }
+        lassign [dict get $result worst_low] x error
+        lappend results $exact [format "%.1f %.6f" $x $error]
+    }
+    set results
+} -result {1 {-1.2 0.005214} 0 {-1.2 0.005214}}
+
+test model-sampling-beyond "a reach beyond the table fails" -body {
+    model::sampling_fit [sampling_bent] 1.3
+} -returnCodes error -result {sampling table reaches 1.200000 V, short of the 1.3 V of the run}
+
 test model-sampling-missing "a missing table fails" -body {
     model::sampling [file join $scratch none.txt] $sampling_rows
 } -returnCodes error -match glob -result {*none.txt: missing}

@@ -56,6 +56,62 @@ test sweep-parameters-twice "a name given twice fails" -body {
     sweep::parameters [run_folder twice {"W2       4" "W1       4"}]
 } -returnCodes error -match glob -result {*:5: W1 given twice}
 
+# ------------------------------------------------------------------ table ---
+# Sampling deck table after each DAC level at 13 levels of +-1.2 V: an
+# error of 1e-3 x after either level, and 2 mV more wherever |x| passes
+# 0.7 V. A cubic fitted out to 0.8 V puts -364 uV of that step at x = 0.
+proc table_text {} {
+    set lines {}
+    for {set index 0} {$index < 13} {incr index} {
+        set x [expr {1.2 * ($index / 6.0 - 1)}]
+        foreach last {1 -1} {
+            set error [expr {1e-3 * $x + (abs($x) > 0.7 ? 2e-3 : 0.0)}]
+            lappend lines [format "%.6g %d %.9g %.9g" $x $last [expr {$x + $error}] $error]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Run folder holding the table, edited by a string map
+proc table_folder {name {edits {}}} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    set chan [open [file join $dir model_sampling.txt] w]
+    puts -nonewline $chan [string map $edits [table_text]]
+    close $chan
+    return $dir
+}
+
+test sweep-table-known "every line of the table" -body {
+    set table [sweep::table [table_folder table_known]]
+    list [llength $table] [lindex $table 0] [lindex $table end]
+} -result {26 {-1.2 1 -1.1992 0.0008} {1.2 -1 1.2032 0.0032}}
+
+test sweep-table-missing "a run folder without the table fails" -body {
+    file mkdir [file join $scratch table_empty]
+    sweep::table [file join $scratch table_empty]
+} -returnCodes error -match glob -result {*model_sampling.txt: missing}
+
+test sweep-table-garbled "a line short of its error fails" -body {
+    sweep::table [table_folder table_garbled {"-1.2 -1 -1.1992 0.0008" "-1.2 -1 -1.1992"}]
+} -returnCodes error -match glob -result {*: garbled line "-1.2 -1 -1.1992"}
+
+test sweep-table-level "a DAC level other than 1 or -1 fails" -body {
+    sweep::table [table_folder table_level {"-1.2 -1 " "-1.2 0 "}]
+} -returnCodes error -match glob -result {*model_sampling.txt:2: DAC level 0, expected 1 or -1}
+
+test sweep-values "each level's sampled error fitted over its inputs" -body {
+    set parameters [sweep::parameters [run_folder values]]
+    set table [sweep::table [table_folder table_values]]
+    set results {}
+    foreach level {-10 -5} {
+        set values [sweep::values $parameters $table $level]
+        lappend results [format %.4f [dict get $values AMPLITUDE]] \
+            [format %.6f [dict get $values SAMPLE_HIGH1]] [expr {round([dict get $values SAMPLE_LOW0] * 1e6)}]
+    }
+    lappend results [dict get $values GAIN1] [dict get $values CLOCKS]
+} -result {0.3795 0.001000 0 0.6748 0.001000 -364 20000 65536}
+
 # ----------------------------------------------------------------- levels ---
 test sweep-amplitude "amplitude of a level, vfs 1.2" -body {
     lmap level {0 -6.0206 -20 -100} {format %.6g [sweep::amplitude $level 1.2]}

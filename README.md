@@ -164,7 +164,9 @@ The long spectra come from a real-number SystemVerilog model of the loop,
     y[n]    = sign(x[n] + w1 v1[n] + w2 v2[n] - offset + y[n-1] hyst/2)
 
 where e is the error of the voltage that Cs1 holds at the end of p1, a
-cubic in x for each previous DAC level, and A1 and A2 are the OTA gains
+cubic in x for each previous DAC level fitted over the inputs of the run
+(+-0.6 V at -6 dBFS, and each level's own in the datasheet sweep, never
+fewer than seven inputs), and A1 and A2 are the OTA gains
 with their fall over the swing. It runs in Icarus Verilog for its tests
 and, for the model bench and the datasheet sweep, from a Verilator build
 that gives the same bits (`scripts/loop.tcl`). Its parameters come from
@@ -175,7 +177,7 @@ block simulations at the corner of each run, and the model bench
 |---|---|
 | b1, b2, summer weights | capacitor ratios read from the netlist in force, integ1 extracted |
 | each OTA's DC gain and its fall over the output swing | `benches/model_gain.sp`, AC gain at thirteen output levels |
-| sampled error e of Cs1 after each DAC level | `benches/model_sampling.sp`, 13 inputs from -vfs to +vfs after each level, a cubic in x for each level |
+| sampled error e of Cs1 after each DAC level | `benches/model_sampling.sp`, 13 inputs from -vfs to +vfs after each level, a cubic in x for each level over the inputs of the run |
 | transfer T of p2 (offset, DAC level term, settling, bend and slew) | `benches/model_step.sp`, a clock that takes v1 to 0, then 24 steps of both signs from 0 and from both ends of the swing, fitted against the step of the charge that Cs1 sampled |
 | OTA noise | the noise bench's in-band average at the virtual grounds, with its white density folded from the p2 noise bandwidth at the Cs1 top plates |
 | kT/C | 4kT/Cs1 at the corner's temperature, Cs1 scaled by a unit capacitor simulated at the corner |
