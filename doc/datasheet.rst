@@ -89,11 +89,10 @@ The top cell ``shavix`` has the pins listed below.
 =======================
 
 The figures of this datasheet hold over the conditions below, except that
-the audio-mode SNDR fails at the slow corner and at ss, 3.0 V, 85 C
-(section 8). The three corners of the specification are tt (tt, 3.3 V,
-27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C,
-bcs passives), and the sign-off adds slow_hot (ss, 3.0 V, 85 C, wcs
-passives) for the rows that bind on speed.
+the audio-mode SNDR fails at ss, 3.0 V, 85 C (section 8). The three corners
+of the specification are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
+passives) and fast (ff, 3.6 V, 85 C, bcs passives), and the sign-off adds
+slow_hot (ss, 3.0 V, 85 C, wcs passives) for the rows that bind on speed.
 
 .. list-table::
    :header-rows: 1
@@ -179,13 +178,14 @@ corner.
 
 .. include:: characteristics.rst
 
-The model bench printed the figures below in the CI run on 20f6835, before
-the model had its sampling deck, one value for each corner in the order tt,
-slow and fast. Each contribution is its in-band power at -6 dBFS. The kT/C
-and OTA terms are the variances of the model's noise sources over the band.
-The settling and leakage terms are differences between two runs of the
-model and carry a spread of about 1e-11 V^2, so values below that are not
-significant and may read negative.
+The model bench printed the figures below in the CI run on 974d573, one
+value for each corner in the order tt, slow, slow_hot and fast. Each
+contribution is its in-band power at -6 dBFS. The kT/C and OTA terms are
+the variances of the model's noise sources over the band. The sampled-error
+and settling terms are differences between two runs of the model and carry
+a spread of about 1e-11 V^2, so values below that are not significant and
+may read negative. The sampled error is fitted over the inputs of the
+-6 dBFS sine, +-0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -195,35 +195,38 @@ significant and may read negative.
      - Audio mode
      - Listening mode
    * - Schreier figure of merit, dB
-     - 161.5, 160.9, 160.2
-     - 162.3, 163.7, 160.3
+     - 160.4, 154.9, 136.6, 161.1
+     - 163.2, 164.1, 162.9, 161.8
    * - Quantization, V^2
      - 2.0e-11 at every corner
-     - 3.9e-12 at every corner
+     - 6.1e-12 at every corner
    * - kT/C of Cs1, V^2
-     - 2.2e-11, 1.7e-11, 2.9e-11
-     - 1.7e-11, 1.3e-11, 2.3e-11
+     - 2.2e-11, 1.7e-11, 2.3e-11, 2.9e-11
+     - 1.7e-11, 1.3e-11, 1.9e-11, 2.3e-11
    * - OTA1 noise, V^2
-     - 1.3e-11, 9.8e-12, 1.8e-11
-     - 1.3e-11, 9.8e-12, 2.0e-11
+     - 6.7e-12, 5.4e-12, 7.8e-12, 8.2e-12
+     - 7.0e-12, 5.5e-12, 8.6e-12, 9.0e-12
+   * - Sampled error of Cs1, V^2
+     - 3.8e-12, 4.2e-11, 1.2e-8, 6.6e-13
+     - -1.7e-12, 2.1e-12, 1.3e-11, -9.9e-13
    * - Settling and slew, V^2
-     - -3.8e-12, 3.0e-11, 1.5e-12
-     - 3.1e-12, 4.5e-12, 1.9e-12
+     - 1.8e-11, 8.2e-11, 1.0e-9, 3.9e-12
+     - -6.2e-13, 2.4e-12, 7.2e-13, -3.6e-14
    * - Total noise and distortion, V^2
-     - 5.4e-11, 7.0e-11, 6.5e-11
-     - 3.4e-11, 2.8e-11, 4.8e-11
+     - 7.4e-11, 3.0e-10, 2.0e-8, 5.7e-11
+     - 3.0e-11, 2.7e-11, 3.7e-11, 3.7e-11
    * - Peak v1 and v2 (differential), V
-     - 1.07 and 0.94, 1.04 and 0.93, 1.06 and 0.97
-     - 1.05 and 0.94, 1.08 and 0.96, 1.06 and 0.92
+     - 1.09 and 0.96, 1.09 and 0.95, 1.02 and 0.88, 1.08 and 0.97
+     - 1.09 and 0.96, 1.11 and 0.95, 1.09 and 0.95, 1.11 and 0.96
    * - Cs1 at the corner, pF
-     - 3.00, 3.30, 2.70
-     - 3.00, 3.30, 2.70
+     - 3.00, 3.30, 3.30, 2.70
+     - 3.00, 3.30, 3.30, 2.70
    * - Comparator offset and hysteresis at the summer input, mV
-     - -0.05 and -0.3, 0.0 and -0.2, -0.05 and -0.3
-     - -0.05 and -0.3, 0.0 and -0.2, -0.05 and -0.3
+     - 0.0 and 0.0 at every corner
+     - 0.0 and 0.0 at every corner
 
-The hysteresis is negative, because a decision of +1 raises the next
-threshold, and the staircase that measures it has a resolution of 0.1 mV.
+The staircase that measures the comparator's offset and hysteresis has a
+resolution of 0.1 mV, and read both as zero at every corner.
 The figure of merit is SNDR + 10 log10(band / power), with the supply power
 of a 24-clock run at the same corner.
 
@@ -307,14 +310,13 @@ with a dummy at each end.
 The items below are open. Each unmet figure among them is listed in
 ``signoff/pending``.
 
-- The audio-mode SNDR fails at the slow corner, where the model reads
-  79.0 dB against 86 dB, and at ss, 3.0 V, 85 C (slow_hot), where it reads
-  64.2 dB (model, extracted integ1, CI run on 0c2fd01). Cs1 samples x
-  through the 200 ohm source, the input transmission gate and the 4 um
-  top-plate switch, which do not settle in the window that the clock
-  generator leaves. A full-scale x after the opposite DAC level is sampled
-  with an error of 12.6 mV at the slow corner and 65.2 mV at slow_hot, and
-  at slow_hot a full DAC step settles to 99.6 %.
+- The audio-mode SNDR fails at ss, 3.0 V, 85 C (slow_hot), where the model
+  reads 69.5 dB against 86 dB (model, extracted integ1, CI run on
+  974d573). Cs1 samples x through the 200 ohm source, the input
+  transmission gate and the 4 um top-plate switch, which do not settle in
+  the window that the clock generator leaves. A full-scale x after the
+  opposite DAC level is sampled with an error of 65.2 mV, and a full DAC
+  step settles to 99.6 %.
 - No bench reaches the comparator's default bit at p2d.
 - A 288-clock transient of the whole modulator takes about 6 to 7 CPU
   minutes, more than the 4 planned, so CI runs longer than its aim.

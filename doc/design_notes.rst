@@ -962,16 +962,15 @@ core. The power at tt is 4.42 mW in the audio mode and 1.13 to 1.17 mW in
 the listening mode (samples), against 4.74 and 1.24 mW with the first
 clock generator.
 
-1.67 Sampled error at the slow corner
--------------------------------------
+1.67 Sampled error fitted over full scale
+-----------------------------------------
 
-The CI runs on 0c2fd01 and e72438a read sndr_audio at 79.0 dB at the slow
-corner (ss, 3.0 V, -20 C), where its pending row had called it met. The
-sampling deck there reads an error of 12.6 mV for a full-scale x sampled
-after the opposite DAC level (1.4 mV at tt, 65.2 mV at slow_hot), and the
-model's sampling term is 2.0e-9 of the 2.3e-9 V^2 in band, while a full DAC
-step settles to 100.1 %. The miss therefore comes from the p1 path alone:
-the 200 ohm source, the input transmission gate and the 4 um top-plate
-switch in the window that the clock generator leaves. Not mended: the
-remedy is the 1 kOhm p1 path of the Shavix architecture, section 4, which
-changes the drawn integ1, and the pending row now names both corners.
+The model fitted Cs1's sampled error after each DAC level as one cubic over
+the sampling deck's whole +-vfs. At the slow corner the error after the
+opposite level rises steeply toward full scale (5.4 mV at x = 0.6 V,
+12.6 mV at 1.2 V), which that cubic cannot follow, so the two fits left a
+false cubic term in the static error that the loop sees within the
++-0.6 V of the -6 dBFS rows, and sndr_audio read 79.0 dB there in the CI
+run on 0c2fd01. Fix: each run fits the cubic over its own inputs
+(``tests/model.test``, model-sampling-steep); the CI run on 974d573 reads
+87.8 dB at the slow corner (model, extracted integ1).

@@ -456,10 +456,9 @@ that holds them.
        model bench's sampling deck runs integ1 from the real clock
        generator and the comparator-gated DAC, steps x over +-vfs after
        each DAC level, and the model adds the fitted error of each clock.
-       The switches are not resized yet, so sndr_audio misses at slow and
-       slow_hot.
+       The switches are not resized yet, so sndr_audio misses at slow_hot.
      - Sampling deck in the ``model`` bench at every corner;
-       ``sndr_audio`` at slow and slow_hot, in ``signoff/pending``.
+       ``sndr_audio`` at slow_hot, in ``signoff/pending``.
    * - C2
      - A full DAC step falls 5.9 mV short at ss, 3.0 V, 85 C, mostly from
        switch resistance, and the step bench used bench phases with a 3 ns
@@ -537,6 +536,13 @@ that holds them.
        more than the 4 CPU minutes planned.
      - README CPU table; ``transient_cost`` and ``ci_time`` in
        ``signoff/pending``.
+   * - C10
+     - One cubic over +-vfs missed Cs1's steep sampled error, and
+       sndr_audio read a false 79.0 dB at slow.
+     - serious
+     - Fitted over each run's inputs: 87.8 dB (model, CI on 974d573).
+       Interpolated linearly outside CI, that table reads 85.2 dB.
+     - ``model-sampling-steep``
    * - P1
      - A reference source resistance R puts an x^2 term on the DAC level,
        -87.5 dBc at 20 ohms and slow_hot, with no model term.

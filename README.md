@@ -23,50 +23,45 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
-clone of commit 6242b3e with an empty HOME, on 2026-12-23, which took
-3,452 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
-SIGNOFF OPEN for `signoff/shavix.toml`. Its values of both configurations
-are byte for byte those of the CI run on 20f6835. Every figure comes from
-ngspice except those marked model, which come from the loop model with its
+clone of commit 974d573 with an empty HOME, on 2026-12-25, which took
+3,387 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
+SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice
+except those marked model, which come from the loop model with its
 parameters from block decks of the same run and corner (section 3). The
 first integrator is simulated from its extracted layout wherever a bench
 holds it (marked extracted below, with every other block from its
 schematic and estimated wire loads); the rows marked schematic hold no
 integ1. Each gives the worst value over the corners run (tt, slow = ss
-3.0 V -20 C, fast = ff 3.6 V 85 C) and both modes unless the row says
-otherwise. Three rows come from the CI run on 0c2fd01 (`.ci/run` on a
-clean clone with an empty HOME, 3,384 s on eight cores, SIGNOFF OPEN for
-`signoff/shavix.toml`), which adds slow_hot (ss, 3.0 V, 85 C): sndr_audio
-and sndr_audio_stretch, which run the model with its sampling deck, and
-noise_integ1, referred at the virtual grounds. The small-signal and noise
-figures come from static configurations and are estimates for a clocked
-circuit.
+3.0 V -20 C, slow_hot = ss 3.0 V 85 C, fast = ff 3.6 V 85 C) and both
+modes unless the row says otherwise; dc_tracking and agree run at tt, slow
+and fast. The small-signal and noise figures come from static
+configurations and are estimates for a clocked circuit.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | dc_tt, mean error at half scale (tt) | at most 0.02 | 0 | tt, both modes | extracted integ1 | met |
 | dc_tracking, mean error with mismatch | at most 0.02 | 0.0078 | 18 of 18 runs finished | extracted integ1 | met |
-| power_audio | at most 5 mW | 4.74 mW | tt | extracted integ1 | met |
-| power_listen | at most 1.5 mW | 1.24 mW | tt | extracted integ1 | met |
-| startup | at most 32 clocks | 11 clocks | fast audio | extracted integ1 | met |
-| ota1_gain | at least 60 dB | 81.4 dB | fast listening | extracted integ1 | met |
+| power_audio | at most 5 mW | 4.40 mW | tt | extracted integ1 | met |
+| power_listen | at most 1.5 mW | 1.16 mW | tt | extracted integ1 | met |
+| startup | at most 32 clocks | 12 clocks | slow_hot audio | extracted integ1 | met |
+| ota1_gain | at least 60 dB | 80.6 dB | slow_hot listening | extracted integ1 | met |
 | ota1_pm | at least 60 deg | 64.6 deg | slow audio | extracted integ1 | met |
-| ota1_cm_pm | at least 60 deg | 83.8 deg | slow audio | extracted integ1 | met |
-| ota2_gain | at least 60 dB | 70.8 dB | slow listening | schematic | met |
+| ota1_cm_pm | at least 60 deg | 82.5 deg | slow_hot audio | extracted integ1 | met |
+| ota2_gain | at least 60 dB | 69.8 dB | slow_hot listening | schematic | met |
 | ota2_pm | at least 60 deg | 96.3 deg | fast listening | schematic | met |
 | ota2_cm_pm | at least 60 deg | 75.5 deg | fast audio | schematic | met |
 | noise_integ1, .noise estimate | at most 20 nV/rtHz | 14.5 nV/rtHz | slow_hot (tt 12.6, slow 11.8, fast 13.5) | extracted integ1 | met |
 | referral, gain of OTA1's input to the modulator input | 0.95 to 1.05 | 1.017 | tt audio | extracted integ1 | met |
-| integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.9024 V | fast audio | extracted integ1 alone | met |
+| integ1_step, v1 step of a full DAC step | -0.909 to -0.891 V | -0.8965 V | slow_hot audio | extracted integ1 alone | met |
 | integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
-| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 64.2 dB | slow_hot (slow 79.0, tt 94.4, fast 95.1) | model, extracted integ1 | unmet at slow and slow_hot, pending |
-| sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 95.7 dB | fast (tt 97.2) | model, extracted integ1 | met |
-| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 64.2 dB | slow_hot (slow 79.0) | model, extracted integ1 | unmet at slow and slow_hot |
-| agree, model mean minus transistor mean | at most 0.02 | 0 | every corner, both modes | model, extracted integ1 | met |
-| clkgen_gap | at least 2 ns | 2.42 ns | ff 3.6 V -20 C | schematic | met |
-| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.26 ns | ff 3.6 V -20 C | schematic | met |
-| clkgen_dead | at most 8 ns | 5.58 ns | ss 3.0 V 85 C | schematic | met |
-| comparator_slack_1mv, _100uv | at least 0 ns | 11.8 ns | ss 3.0 V 85 C | schematic | met |
+| sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 69.5 dB | slow_hot (slow 87.8, tt 93.9, fast 95.0) | model, extracted integ1 | unmet at slow_hot, pending |
+| sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 96.9 dB | slow_hot (tt 97.8) | model, extracted integ1 | met |
+| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 69.5 dB | slow_hot (slow 87.8) | model, extracted integ1 | unmet at slow and slow_hot |
+| agree, model mean minus transistor mean | at most 0.02 | 0.0078 | fast audio | model, extracted integ1 | met |
+| clkgen_gap | at least 2 ns | 2.35 ns | ff 3.6 V -20 C | schematic | met |
+| clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.40 ns | ff 3.6 V -20 C | schematic | met |
+| clkgen_dead | at most 8 ns | 5.23 ns | ss 3.0 V 85 C | schematic | met |
+| comparator_slack_1mv, _100uv | at least 0 ns | 8.86 ns | ss 3.0 V 85 C | schematic | met |
 | comparator_sign, comparator_overlap | 0 | 0 | every corner and ss 3.0 V 85 C | schematic | met |
 
 The same run printed these figures beside the rows. The ota1 bench read a
@@ -74,25 +69,28 @@ slew rate of 44.2 V/us at the slow corner in the audio mode (50.0 at tt).
 The referral bench read a gain of 1.017 after the window correction of
 design note 1.25. Every failing item is on the pending list.
 
-The model bench read a Schreier figure of merit of 160.2 to 161.5 dB in the
-audio mode and 160.3 to 163.7 dB in the listening mode. At -6 dBFS the
-quantization noise in band is 2.0e-11 V^2 (audio) and 3.9e-12 V^2
-(listening). The largest contributions are kT/C (up to 2.9e-11 V^2 at
-fast), OTA1's noise (up to 2.0e-11 V^2 at fast) and, at the slow corner in
-the audio mode, settling and slew (3.0e-11 V^2). Runs of the same code read the model's SNDR within about 0.5 dB of each
+The model bench read a Schreier figure of merit of 154.9 to 161.1 dB in the
+audio mode outside slow_hot (136.6 dB there) and 161.8 to 164.1 dB in the
+listening mode. At -6 dBFS the quantization noise in band is 2.0e-11 V^2
+(audio) and 6.1e-12 V^2 (listening). The largest contributions are, in the
+audio mode, the sampled error of Cs1 (1.2e-8 V^2) and settling and slew
+(1.0e-9 V^2) at slow_hot, and settling and slew (8.2e-11 V^2) and the
+sampled error (4.2e-11 V^2) at the slow corner; elsewhere they are kT/C
+(up to 2.9e-11 V^2 at fast) and OTA1's noise (up to 9.0e-12 V^2 at fast).
+Runs of the same code read the model's SNDR within about 0.5 dB of each
 other while the extraction wrote its capacitors in a changing order (design
 notes 1.47 and 1.48); it now writes them in one order. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), lists the figures of the CI run on
-0c2fd01 with their minimum, typical and maximum. The planted speed-select
-fault (`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a
-quarter of its bias and turned sndr_audio into a miss (40.7 to 44.6 dB
-over the three corners in the CI run on 6242b3e), and the clock generator
-fault still fails clkgen_gap.
+[doc/datasheet.rst](doc/datasheet.rst), lists the figures of the same run
+with their minimum, typical and maximum. The planted speed-select fault
+(`tests/faults/ota1_speed_select.patch`) leaves the audio mode on a quarter
+of its bias and turned sndr_audio into a miss (40.7 to 44.6 dB over the
+three corners in the CI run on 6242b3e), and the clock generator fault
+still fails clkgen_gap.
 
 The block benches were also run outside CI at the crossings of the ranges
-(`make crossings`, figures in `runs/`, with the extracted integ1 of the
-same commit): ss and ff at both temperature ends and supply ends, and ss
-against bcs and ff against wcs passives. Every clock generator, comparator,
+(`make crossings`, figures in `runs/`, each with the extracted integ1 of
+the commit it ran on, before 974d573): ss and ff at both temperature ends
+and supply ends, and ss against bcs and ff against wcs passives. Every clock generator, comparator,
 ota1, ota2 and integ1_step row is met there (integ1_step at -0.8965 V at
 ss, 3.0 V, 85 C, the nearest to its limit). The noise bench, run there
 again with its referral at the virtual grounds
@@ -103,9 +101,9 @@ parameter; the rows were added and the bench run again, and both passes
 are kept in `runs/`. Those crossings runs predate the model. The model
 bench, whose decks include the quantizer's, was run later at the six
 crossings on its own (`runs/crossing_model_*.txt`). Ten of those runs
-predate the model's sampling deck, whose term now sets the audio-mode SNDR
-at the slow corner (the row above), so they no longer give the SNDR at
-their crossings. The two runs made with it read 95.7 dB (ff, 3.6 V, -20 C,
+predate the model's sampling deck and the other two its fit over the
+inputs of the run, so none gives the present model's SNDR at its
+crossing. The two runs made with the deck read 95.7 dB (ff, 3.6 V, -20 C,
 audio) and 96.5 dB (ff, 3.0 V, 85 C, listening). The agreement bench was
 not run at the crossings.
 
@@ -321,7 +319,7 @@ notes 1.27 and 1.64).
 ## 6. Bench CPU times
 
 Each figure below is the wall time of one single-threaded run in the CI
-run named in section 1, with eight runs sharing eight cores. Two dc runs at
+run on 6242b3e, with eight runs sharing eight cores. Two dc runs at
 tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU minutes
 in an earlier profile, so these wall times are close to CPU times. Each is
 read from the times of the files in the run's folder, from its deck or
