@@ -969,8 +969,8 @@ The model fitted Cs1's sampled error after each DAC level as one cubic over
 the sampling deck's whole +-vfs. At the slow corner the error after the
 opposite level rises steeply toward full scale (5.4 mV at x = 0.6 V,
 12.6 mV at 1.2 V), which that cubic cannot follow, so the two fits left a
-false cubic term in the static error that the loop sees within the
-+-0.6 V of the -6 dBFS rows, and sndr_audio read 79.0 dB there in the CI
-run on 0c2fd01. Fix: each run fits the cubic over its own inputs
-(``tests/model.test``, model-sampling-steep); the CI run on 974d573 reads
-87.8 dB at the slow corner (model, extracted integ1).
+false cubic term in the static error that the loop sees within the -6 dBFS
+rows' +-0.6 V, and sndr_audio read 79.0 dB there in the CI run on 0c2fd01.
+Fix: each run fits the cubic over its own inputs (``tests/model.test``,
+model-sampling-steep); the CI run on 974d573 reads 87.8 dB at the slow
+corner (model, extracted integ1).
