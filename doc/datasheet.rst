@@ -318,8 +318,9 @@ The items below are open. Each unmet figure among them is listed in
   opposite DAC level is sampled with an error of 65.2 mV, and a full DAC
   step settles to 99.6 %.
 - No bench reaches the comparator's default bit at p2d.
-- A 288-clock transient of the whole modulator takes about 6 to 7 CPU
-  minutes, more than the 4 planned, so CI runs longer than its aim.
+- A 288-clock transient of the whole modulator takes 6.6 to 8.7 minutes
+  (CI run on 3d9765a), more than the 4 CPU minutes planned, so CI runs
+  longer than its aim.
 - The mismatch runs draw three samples at each corner, and the model rows
   are judged at the nominal corners only. The comparator's offset under
   mismatch lies outside the staircase of the quantizer bench, which is

@@ -974,3 +974,18 @@ rows' +-0.6 V, and sndr_audio read 79.0 dB there in the CI run on 0c2fd01.
 Fix: each run fits the cubic over its own inputs (``tests/model.test``,
 model-sampling-steep); the CI run on 974d573 reads 87.8 dB at the slow
 corner (model, extracted integ1).
+
+1.68 Sampling deck tolerance at the slow corner
+-----------------------------------------------
+
+Run outside CI at the slow corner in the audio mode, on the netlist and
+parameters of the CI run on 974d573, the sampling deck with reltol = 1e-5
+read Cs1's sampled errors about 7 % larger than with the harness's 1e-3
+(2.27 against 2.08 mV at x = 0 after y = +1), and its table then gave the
+model 91.96 dB with the cubic over +-0.6 V. The table also carries a
+dependence on v1 of about -3.3e-4 V/V, which a cubic in x cannot hold.
+Cause: the harness's reltol, chosen for the cost of the 288-clock runs
+(design notes 1.4 and 1.40), also bounds the accuracy of the sampled
+voltage. Not mended: a tighter tolerance costs the sampling deck about five
+times its CPU time, and the model's sampled error would need a term in v1;
+design review case C10 gives the figure of the table interpolated linearly.

@@ -25,9 +25,11 @@ at 2.56 MHz with OSR 320 for a 4 kHz band, with every OTA bias divided by four.
 The figures below come from one run of `.ci/run` (`make test`) on a clean
 clone of commit 974d573 with an empty HOME, on 2026-12-25, which took
 3,387 s on eight cores and ended SIGNOFF PASS for `signoff/integ1.toml` and
-SIGNOFF OPEN for `signoff/shavix.toml`. Every figure comes from ngspice
-except those marked model, which come from the loop model with its
-parameters from block decks of the same run and corner (section 3). The
+SIGNOFF OPEN for `signoff/shavix.toml`; the CI run on 3d9765a, whose
+changes are documents alone, wrote the same values of both configurations
+byte for byte. Every figure comes from ngspice except those marked model,
+which come from the loop model with its parameters from block decks of the
+same run and corner (section 3). The
 first integrator is simulated from its extracted layout wherever a bench
 holds it (marked extracted below, with every other block from its
 schematic and estimated wire loads); the rows marked schematic hold no
@@ -319,33 +321,34 @@ notes 1.27 and 1.64).
 ## 6. Bench CPU times
 
 Each figure below is the wall time of one single-threaded run in the CI
-run on 6242b3e, with eight runs sharing eight cores. Two dc runs at
-tt pinned to a core each took 12.5 (audio) and 14.0 (listening) CPU minutes
-in an earlier profile, so these wall times are close to CPU times. Each is
-read from the times of the files in the run's folder, from its deck or
-command to its last output. The runs add up to about 350 CPU minutes.
+run on 3d9765a (`.ci/run` on a clean clone with an empty HOME, 3,369 s,
+with the values of the run on 974d573 in section 1 byte for byte), with
+eight runs sharing the eight cores that the machine reports. The logs hold
+no CPU times, so these wall times bound them from above. Each is read from
+the times of the files in the run's folder, from its deck or command to its
+last output. The runs add up to about 325 minutes.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 10.0 to 12.2 |
-| agree, the dc deck with the gain and quantizer decks and the model | 6 | 10.9 to 12.5 |
-| referral, two 288-clock transients side by side | 1 | 12.0 |
-| model, block decks, 24-clock power run and six model runs | 6 | 3.6 to 4.0 |
-| startup, 64 clocks | 6 | 2.6 to 3.5 |
-| ota1 | 6 | 0.6 |
-| ota2 | 6 | 0.3 to 0.4 |
-| noise | 3 | 0.4 to 0.5 |
-| comparator | 4 | 0.3 to 0.4 |
-| clkgen | 2 | 0.3 |
-| faults (rebuild, then their row at every corner) | 2 | 4.1 in all, wall time |
-| integ1 configuration (DRC, LVS, integ1_step at three corners, layout fault) | 1 | 1.4 |
+| dc, 288 clocks (tt, slow, fast, both modes, mismatch) | 20 | 6.6 to 8.7 |
+| agree, the dc deck with the gain and quantizer decks and the model | 6 | 10.2 to 12.3 |
+| referral, two 288-clock transients side by side | 1 | 14.0 |
+| model, block decks, sampling and step decks, 24-clock power run and six model runs | 8 | 7.0 to 7.8 |
+| startup, 64 clocks | 8 | 1.4 to 1.8 |
+| ota1 | 8 | 0.7 to 0.9 |
+| ota2 | 8 | 0.3 to 0.5 |
+| noise | 4 | 0.6 to 0.9 |
+| comparator | 5 | 0.2 |
+| clkgen | 2 | 0.1 |
+| faults (rebuild, then their row at every corner) | 2 | 3.4 in all, wall time |
+| integ1 configuration (DRC, LVS, integ1_step at four corners, layout fault) | 1 | 1.2 |
 
-A 288-clock run takes about 1,350 Newton iterations and 390 time points a
-clock on 223 transistors, so it costs 12 to 14 CPU minutes against the 6
-planned in the Shavix architecture, section 4. CI took 58 minutes on eight
-cores, over the 30-minute aim, and would take about 175 minutes on two
-cores, over the 120 allowed. Both are listed in `signoff/pending`, with the
-analysis in design notes 1.40 to 1.42.
+A 288-clock run costs 6.6 to 8.7 minutes here, against the 4 CPU minutes
+planned in the Shavix architecture, section 4. CI took 56 minutes on eight
+cores, over the 30-minute aim, and its runs would take about 165 minutes on
+two cores, over the 120 allowed. Both are listed in `signoff/pending`
+(transient_cost and ci_time), with the analysis in design notes 1.64 and
+1.65.
 
 ## 7. Open items
 
