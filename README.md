@@ -58,7 +58,7 @@ configurations and are estimates for a clocked circuit.
 | integ1 DRC (kit's KLayout deck) and LVS | 0 errors, match | 0, match | | layout | met |
 | sndr_audio, SNDR at -6 dBFS in 20 kHz | at least 86 dB | 69.5 dB | slow_hot (slow 87.8, tt 93.9, fast 95.0) | model, extracted integ1 | unmet at slow_hot, pending |
 | sndr_listen, SNDR at -6 dBFS in 4 kHz | at least 80 dB | 96.9 dB | slow_hot (tt 97.8) | model, extracted integ1 | met |
-| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 69.5 dB | slow_hot (slow 87.8) | model, extracted integ1 | unmet at slow and slow_hot |
+| sndr_audio_stretch (printed, gates nothing) | at least 92 dB | 69.5 dB | slow_hot (slow 87.8) | model, extracted integ1 | unmet at slow and slow_hot, pending |
 | agree, model mean minus transistor mean | at most 0.02 | 0.0078 | fast audio | model, extracted integ1 | met |
 | clkgen_gap | at least 2 ns | 2.35 ns | ff 3.6 V -20 C | schematic | met |
 | clkgen_lead_p1, clkgen_lead_p2 | at least 1 ns | 1.40 ns | ff 3.6 V -20 C | schematic | met |
